@@ -1,0 +1,43 @@
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+GENERATED := spice/vouchram.sp spice/array.sp
+
+.PHONY: all build readback test tcltest signoff clean
+
+all: readback
+
+build: build/ctrl/ctrl.sp $(GENERATED)
+
+build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.ys
+	mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -s flow/synth.ys
+
+build/ctrl/ctrl.sp: build/ctrl/ctrl_mapped.v scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $< $(KIT_SPICE) $@
+
+spice/vouchram.sp: scripts/gen_top.tcl
+	tclsh scripts/gen_top.tcl $@
+
+spice/array.sp: scripts/gen_array.tcl
+	tclsh scripts/gen_array.tcl $@
+
+readback: build
+	signoff sim signoff/vouchram.toml readback --corner tt_1p20V_27C
+
+test: tcltest signoff
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: build
+	@echo "signoff/pending:"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    start=$$(date +%s); \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.txt 2>&1; status=$$?; \
+	    cat build/$$(basename $$config .toml).signoff.txt; \
+	    echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.txt) in $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* supplies: the macro array and periphery, the sequencer, and the bench's own input drivers
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+vbench vbench 0 {vdd}
+
+* input drivers, so every macro pin sees a real edge
+xdrvclk clk clk_src vbench 0 sg13g2_inv_1
+xdrvrst rst_n rst_n_src vbench 0 sg13g2_inv_1
+xdrvcen cen cen_src vbench 0 sg13g2_inv_1
+xdrvwen wen wen_src vbench 0 sg13g2_inv_1
+xdrva0 a0 a0_src vbench 0 sg13g2_inv_1
+xdrva1 a1 a1_src vbench 0 sg13g2_inv_1
+xdrva2 a2 a2_src vbench 0 sg13g2_inv_1
+xdrva3 a3 a3_src vbench 0 sg13g2_inv_1
+xdrva4 a4 a4_src vbench 0 sg13g2_inv_1
+xdrva5 a5 a5_src vbench 0 sg13g2_inv_1
+xdrvd0 d0 d0_src vbench 0 sg13g2_inv_1
+xdrvd1 d1 d1_src vbench 0 sg13g2_inv_1
+xdrvd2 d2 d2_src vbench 0 sg13g2_inv_1
+xdrvd3 d3 d3_src vbench 0 sg13g2_inv_1
+
+* macro
+xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
+
+* output loads
+xload0 q0 0 cparasitic c={cq}
+xload1 q1 0 cparasitic c={cq}
+xload2 q2 0 cparasitic c={cq}
+xload3 q3 0 cparasitic c={cq}

@@ -1,0 +1,49 @@
+vouchram readback of a checkerboard and its inverse
+
+.param cq=20f
+.include ../spice/array.sp
+.include ../spice/vouchram.sp
+.include fixture.sp
+.include readback_stim.sp
+
+* power-up content of every dice opposite to the first read, q undriven
+.ic v(xdut.xreadpath0.xdice.n0)={vdd} v(xdut.xreadpath0.xdice.n1)=0 v(xdut.xreadpath0.xdice.n2)={vdd} v(xdut.xreadpath0.xdice.n3)=0
+.ic v(xdut.xreadpath1.xdice.n0)={vdd} v(xdut.xreadpath1.xdice.n1)=0 v(xdut.xreadpath1.xdice.n2)={vdd} v(xdut.xreadpath1.xdice.n3)=0
+.ic v(xdut.xreadpath2.xdice.n0)={vdd} v(xdut.xreadpath2.xdice.n1)=0 v(xdut.xreadpath2.xdice.n2)={vdd} v(xdut.xreadpath2.xdice.n3)=0
+.ic v(xdut.xreadpath3.xdice.n0)={vdd} v(xdut.xreadpath3.xdice.n1)=0 v(xdut.xreadpath3.xdice.n2)={vdd} v(xdut.xreadpath3.xdice.n3)=0
+.ic v(q0)={vdd/2} v(q1)={vdd/2} v(q2)={vdd/2} v(q3)={vdd/2}
+
+.tran 20p {tstop}
+
+.control
+save clk xdut.pre_n xdut.sae q0 q1 q2 q3 xdut.dl0 xdut.dlb0
+save xdut.xreadpath0.at xdut.xreadpath0.af xdut.xreadpath0.bt xdut.xreadpath0.bf
+save xdut.xreadpath1.at xdut.xreadpath1.af xdut.xreadpath1.bt xdut.xreadpath1.bf
+save xdut.xreadpath2.at xdut.xreadpath2.af xdut.xreadpath2.bt xdut.xreadpath2.bf
+save xdut.xreadpath3.at xdut.xreadpath3.af xdut.xreadpath3.bt xdut.xreadpath3.bf
+let line = 0
+while line < 64
+  set name = xdut.wl{$&line}
+  save $name
+  let line = line + 1
+end
+run
+
+* every word line and every sense-amplifier output summed
+let wlany = 0 * v(clk)
+let line = 0
+while line < 64
+  set name = xdut.wl{$&line}
+  let wlany = wlany + v($name)
+  let line = line + 1
+end
+let saany = 0 * v(clk)
+let bit = 0
+while bit < 4
+  set path = xdut.xreadpath{$&bit}
+  let saany = saany + v($path.at) + v($path.af) + v($path.bt) + v($path.bf)
+  let bit = bit + 1
+end
+wrdata readback.txt v(clk) v(xdut.pre_n) wlany v(xdut.sae) saany v(q0) v(q1) v(q2) v(q3) v(xdut.dl0) v(xdut.dlb0)
+.endc
+.end
