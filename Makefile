@@ -8,9 +8,9 @@ all: readback
 
 build: build/ctrl/ctrl.sp $(GENERATED)
 
-build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.ys
+build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.tcl
 	mkdir -p build/ctrl
-	TMPDIR=/tmp yosys -q -s flow/synth.ys
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
 build/ctrl/ctrl.sp: build/ctrl/ctrl_mapped.v scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(KIT_SPICE) $@

@@ -1,4 +1,6 @@
 # worst row, both q edges: word 60 holds 0 and word 63 holds f, both on row 15
+# the longest clock high time that the datasheet allows
+clock 4.4 2.0
 reset
 reset
 reset

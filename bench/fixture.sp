@@ -4,7 +4,8 @@ vddc vddc 0 {vdd}
 vbench vbench 0 {vdd}
 
 * input drivers, so every macro pin sees a real edge
-xdrvclk clk clk_src vbench 0 sg13g2_inv_1
+* clk drives 19 flip-flop and clock-gate pins, about 60 fF, so it takes a clock-tree sized inverter
+xdrvclk clk clk_src vbench 0 sg13g2_inv_8
 xdrvrst rst_n rst_n_src vbench 0 sg13g2_inv_1
 xdrvcen cen cen_src vbench 0 sg13g2_inv_1
 xdrvwen wen wen_src vbench 0 sg13g2_inv_1
@@ -27,3 +28,25 @@ xload0 q0 0 cparasitic c={cq}
 xload1 q1 0 cparasitic c={cq}
 xload2 q2 0 cparasitic c={cq}
 xload3 q3 0 cparasitic c={cq}
+
+* power-up content: every dice holds 1, opposite to the first read of every pattern, and q is undriven
+.ic v(xdut.xreadpath0.n0)={vdd}
+.ic v(xdut.xreadpath0.n1)=0
+.ic v(xdut.xreadpath0.n2)={vdd}
+.ic v(xdut.xreadpath0.n3)=0
+.ic v(xdut.xreadpath1.n0)={vdd}
+.ic v(xdut.xreadpath1.n1)=0
+.ic v(xdut.xreadpath1.n2)={vdd}
+.ic v(xdut.xreadpath1.n3)=0
+.ic v(xdut.xreadpath2.n0)={vdd}
+.ic v(xdut.xreadpath2.n1)=0
+.ic v(xdut.xreadpath2.n2)={vdd}
+.ic v(xdut.xreadpath2.n3)=0
+.ic v(xdut.xreadpath3.n0)={vdd}
+.ic v(xdut.xreadpath3.n1)=0
+.ic v(xdut.xreadpath3.n2)={vdd}
+.ic v(xdut.xreadpath3.n3)=0
+.ic v(q0)={vdd/2}
+.ic v(q1)={vdd/2}
+.ic v(q2)={vdd/2}
+.ic v(q3)={vdd/2}

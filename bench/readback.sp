@@ -6,14 +6,7 @@ vouchram readback of a checkerboard and its inverse
 .include fixture.sp
 .include readback_stim.sp
 
-* power-up content of every dice opposite to the first read, q undriven
-.ic v(xdut.xreadpath0.xdice.n0)={vdd} v(xdut.xreadpath0.xdice.n1)=0 v(xdut.xreadpath0.xdice.n2)={vdd} v(xdut.xreadpath0.xdice.n3)=0
-.ic v(xdut.xreadpath1.xdice.n0)={vdd} v(xdut.xreadpath1.xdice.n1)=0 v(xdut.xreadpath1.xdice.n2)={vdd} v(xdut.xreadpath1.xdice.n3)=0
-.ic v(xdut.xreadpath2.xdice.n0)={vdd} v(xdut.xreadpath2.xdice.n1)=0 v(xdut.xreadpath2.xdice.n2)={vdd} v(xdut.xreadpath2.xdice.n3)=0
-.ic v(xdut.xreadpath3.xdice.n0)={vdd} v(xdut.xreadpath3.xdice.n1)=0 v(xdut.xreadpath3.xdice.n2)={vdd} v(xdut.xreadpath3.xdice.n3)=0
-.ic v(q0)={vdd/2} v(q1)={vdd/2} v(q2)={vdd/2} v(q3)={vdd/2}
-
-.tran 20p {tstop}
+.tran 200p {tstop}
 
 .control
 save clk xdut.pre_n xdut.sae q0 q1 q2 q3 xdut.dl0 xdut.dlb0
@@ -41,7 +34,7 @@ let saany = 0 * v(clk)
 let bit = 0
 while bit < 4
   set path = xdut.xreadpath{$&bit}
-  let saany = saany + v($path.at) + v($path.af) + v($path.bt) + v($path.bf)
+  let saany = saany + v({$path}.at) + v({$path}.af) + v({$path}.bt) + v({$path}.bf)
   let bit = bit + 1
 end
 wrdata readback.txt v(clk) v(xdut.pre_n) wlany v(xdut.sae) saany v(q0) v(q1) v(q2) v(q3) v(xdut.dl0) v(xdut.dlb0)

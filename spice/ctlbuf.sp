@@ -1,0 +1,96 @@
+.subckt ctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2 wd_i3 pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vss
+
+* pre_n delay chain
+xpd1p pd1 pre_n_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xpd1n pd1 pre_n_i vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpd2p pd2 pd1 vdd vdd sg13_lv_pmos w=0.30u l=0.80u    ; long channel delays precharge until wlen has fallen and sae has risen
+xpd2n pd2 pd1 vss vss sg13_lv_nmos w=0.15u l=0.80u
+
+* pre_n, fast rise and late fall
+xpnp1 pnm pre_n_i vdd vdd sg13_lv_pmos w=2.40u l=0.13u    ; two-high stack into the 9 um driver
+xpnp2 pnb pd2 pnm vdd sg13_lv_pmos w=2.40u l=0.13u        ; delayed input nearest the output because it arrives last
+xpnn1 pnb pre_n_i vss vss sg13_lv_nmos w=0.60u l=0.13u
+xpnn2 pnb pd2 vss vss sg13_lv_nmos w=0.60u l=0.13u
+xpop pre_n pnb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 65 fF, 60 precharge gates (30 um) and 15 fF of wire
+xpon pre_n pnb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+
+* wlen and we delay chain
+xwd1p wdly1 wlen_i vdd vdd sg13_lv_pmos w=0.30u l=0.45u    ; long channel covers flip-flop clock-to-q and the predecoder on ra
+xwd1n wdly1 wlen_i vss vss sg13_lv_nmos w=0.15u l=0.45u
+xwd2p wdly2 wdly1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u    ; trims the delay, so wlen rises about 0.35 ns after ra at ss
+xwd2n wdly2 wdly1 vss vss sg13_lv_nmos w=0.15u l=0.30u
+
+* wlen, late rise and fast fall
+xwnn1 wnb wdly2 wns vss sg13_lv_nmos w=1.50u l=0.13u    ; two-high stack into the 9 um driver, delayed input nearest the output because it arrives last
+xwnn2 wns wlen_i vss vss sg13_lv_nmos w=1.50u l=0.13u
+xwnp1 wnb wlen_i vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+xwnp2 wnb wdly2 vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+xwop wlen wnb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 60 fF, eight predecoder gates (16 um) and 15 fF of wire with room for more decoder inputs
+xwon wlen wnb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+
+* we, late rise and fast fall
+xenn1 enb wdly2 ens vss sg13_lv_nmos w=0.60u l=0.13u    ; shares the wlen delay, which always rises with we_i
+xenn2 ens we_i vss vss sg13_lv_nmos w=0.60u l=0.13u
+xenp1 enb we_i vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xenp2 enb wdly2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xeop we enb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    ; drives about 22 fF, four write-driver inputs (4 um) and 15 fF of wire
+xeon we enb vss vss sg13_lv_nmos w=1.2u l=0.13u
+
+* sae pulse width chain, inverting
+xsd1p sd1 sae_i vdd vdd sg13_lv_pmos w=0.30u l=0.90u    ; two long stages set the pulse width w
+xsd1n sd1 sae_i vss vss sg13_lv_nmos w=0.15u l=0.90u
+xsd2p sd2 sd1 vdd vdd sg13_lv_pmos w=0.30u l=0.90u    ; sets w near 1.1 ns at ss
+xsd2n sd2 sd1 vss vss sg13_lv_nmos w=0.15u l=0.90u
+xsd3p sd3 sd2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u    ; restores a sharp edge at the end of the pulse
+xsd3n sd3 sd2 vss vss sg13_lv_nmos w=0.30u l=0.13u
+
+* sae pulse
+xsnn1 snb sae_i sns vss sg13_lv_nmos w=2.0u l=0.13u    ; two-high stack into the 13.5 um driver, level input nearest the output because it starts the pulse
+xsnn2 sns sd3 vss vss sg13_lv_nmos w=2.0u l=0.13u
+xsnp1 snb sae_i vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xsnp2 snb sd3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xsop sae snb vdd vdd sg13_lv_pmos w=9.0u l=0.13u ng=4    ; drives about 125 fF, 8 sense amplifiers (48 um), 4 dice port pairs (20 um) and 15 fF of wire
+xson sae snb vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2
+
+* column selects
+xc0ip c0b cs_i0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; fanout of five into the driver
+xc0in c0b cs_i0 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xc0op cs0 c0b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 63 fF, 16 decoder inputs (24 um), 8 mux pass gates (5 um) and 15 fF of wire
+xc0on cs0 c0b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xc1ip c1b cs_i1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xc1in c1b cs_i1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xc1op cs1 c1b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
+xc1on cs1 c1b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xc2ip c2b cs_i2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xc2in c2b cs_i2 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xc2op cs2 c2b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
+xc2on cs2 c2b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xc3ip c3b cs_i3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xc3in c3b cs_i3 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xc3op cs3 c3b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
+xc3on cs3 c3b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+
+* output enable
+xoip oeb oe_i vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+xoin oeb oe_i vss vss sg13_lv_nmos w=0.30u l=0.13u
+xoop oe oeb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2    ; drives about 50 fF, 12 c-element enables, 4 oe inverters (22 um) and 15 fF of wire
+xoon oe oeb vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* write data
+xd0ip d0b wd_i0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xd0in d0b wd_i0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xd0op wd0 d0b vdd vdd sg13_lv_pmos w=0.90u l=0.13u    ; drives about 10 fF, one write driver (2.6 um) and its local wire
+xd0on wd0 d0b vss vss sg13_lv_nmos w=0.45u l=0.13u
+xd1ip d1b wd_i1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xd1in d1b wd_i1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xd1op wd1 d1b vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xd1on wd1 d1b vss vss sg13_lv_nmos w=0.45u l=0.13u
+xd2ip d2b wd_i2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xd2in d2b wd_i2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xd2op wd2 d2b vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xd2on wd2 d2b vss vss sg13_lv_nmos w=0.45u l=0.13u
+xd3ip d3b wd_i3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+xd3in d3b wd_i3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xd3op wd3 d3b vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+xd3on wd3 d3b vss vss sg13_lv_nmos w=0.45u l=0.13u
+.ends
