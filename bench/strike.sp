@@ -243,6 +243,7 @@ foreach n n0 n1 n2 n3 c1a c1ap c1an c1ak c1b c1bp c1bn c1bk at af bt bf
   let commit = (late0 + late1 + abs(late0 - late1))/2
   set wrong0 = $&wrong0
   set wrong1 = $&wrong1
+  echo "hold strike on $n, upsets $wrong0 $wrong1"
   let dip = (supply - qmin0 + qmax1 + abs(supply - qmin0 - qmax1))/2
   set commit = $&commit
   set dip = $&dip
@@ -286,6 +287,7 @@ foreach n pe pa ne na
   let commit = (late0 + late1 + abs(late0 - late1))/2
   set wrong0 = $&wrong0
   set wrong1 = $&wrong1
+  echo "hold strike on $n, upsets $wrong0 $wrong1"
   let dip = (supply - qmin0 + qmax1 + abs(supply - qmin0 - qmax1))/2
   set commit = $&commit
   set dip = $&dip
@@ -338,6 +340,7 @@ foreach n at af bt bf
   let commit = (late0 + late1 + abs(late0 - late1))/2
   set wrong0 = $&wrong0
   set wrong1 = $&wrong1
+  echo "strike on $n at offset $&offset, upsets $wrong0 $wrong1"
   let dip = (supply - qmin0 + qmax1 + abs(supply - qmin0 - qmax1))/2
   set commit = $&commit
   set dip = $&dip
@@ -383,6 +386,7 @@ tran 10p 10.5n
   let commit = (late0 + late1 + abs(late0 - late1))/2
   set wrong0 = $&wrong0
   set wrong1 = $&wrong1
+  echo "strike with the clock stopped, upsets $wrong0 $wrong1"
   let dip = (supply - qmin0 + qmax1 + abs(supply - qmin0 - qmax1))/2
   set commit = $&commit
   set dip = $&dip

@@ -70,10 +70,10 @@ The plan was reviewed before design work in three independent passes, each given
    * - 12
      - Access time and the SAE pulse depend on a CLK duty cycle that the port table did not give. A 50% clock at 4 ns shortens the low phase to 2.0 ns and pushes SAE to the next rising edge.
      - serious
-     - The datasheet specifies CLK high 1.6 ns to 2.0 ns and low at least 2.4 ns at any period.
-     - access runs at the longest high time (2.0 ns), readback at the shortest phases (1.6 ns high, 2.4 ns low)
+     - The port table in the README specifies CLK high 1.6 ns to 2.0 ns and low at least 2.4 ns at any period, so the access time holds with margin at the longest high time.
+     - access runs at the longest high time (2.0 ns in a 4.4 ns period), readback at the shortest phases (1.6 ns high, 2.4 ns low)
    * - 13
      - A strike on an inner stack node of the Q driver C2 is not masked by any later stage, and the plan listed only the inner nodes of C1a and C1b.
      - serious
-     - C2's inner stack nodes are in the strike list, and C2 is sized to hold Q through them within the penalty.
+     - C2's inner stack nodes (both stack midpoints and both enable nodes) are in the strike list, and C2 is sized to hold Q through them within the penalty.
      - strike

@@ -1,0 +1,45 @@
+Simulation run time
+===================
+
+The whole macro on transistors (about 3,000 PSP devices, with the sequencer as kit cells) was timed at ss_1p08V_125C before the other macro benches were written. The run simulated 14 clock cycles (two in reset, two idle and ten accesses: writes and reads that change row and column) and the closing edge, 60 ns in all, with ``signoff sim`` on one thread and the project's solver option (KLU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - elapsed time of the run
+     - 101 s
+   * - ngspice transient iterations
+     - 5,016 (about 330 a cycle)
+   * - share of the time spent evaluating devices
+     - 92%
+   * - core-seconds per 4 ns cycle
+     - 6.8
+
+With a 20 ps print step, which ngspice also takes as its largest step, the same run took about twice as long. The macro benches therefore use a 200 ps print step, and ngspice's own error control sets the step through every edge.
+
+Expected times
+--------------
+
+The readback pattern holds 168 cycles and a closing edge, so one readback run is expected to take about 19 minutes a corner, under the 25 minutes allowed for one run. The other macro benches (access, energy and leakage) take 2 to 3 minutes a corner. The block benches take seconds, except strike at about 3.5 minutes a charge and corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of a CI run
+     - Core-minutes (estimate)
+   * - readback, five corners
+     - 96
+   * - access, energy and leakage, at the corners of their rows
+     - 30
+   * - strike, two charges, five corners
+     - 35
+   * - penalty, five corners, and offset, 50 samples at tt
+     - 5
+   * - build and Tcl tests
+     - 1
+   * - total
+     - about 167, within the 200 core-minutes allowed
+
+The measured elapsed time of each configuration is printed by ``make test``.
