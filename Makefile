@@ -1,8 +1,9 @@
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 GENERATED := spice/vouchram.sp spice/array.sp
 
-.PHONY: all build readback test tcltest signoff clean
+.PHONY: all build readback test tcltest logic signoff clean
 
 all: readback
 
@@ -24,10 +25,16 @@ spice/array.sp: scripts/gen_array.tcl
 readback: build
 	signoff sim signoff/vouchram.toml readback --corner tt_1p20V_27C
 
-test: tcltest signoff
+test: tcltest logic signoff
 
 tcltest:
 	tclsh tests/all.tcl
+
+logic: build/ctrl/ctrl_mapped.v
+	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tests/ctrl_tb.sv rtl/ctrl.sv $(KIT_VERILOG)
+	vvp -n build/ctrl/ctrl_tb.vvp
+	iverilog -g2012 -o build/ctrl/ctrl_tb_mapped.vvp tests/ctrl_tb.sv build/ctrl/ctrl_mapped.v $(KIT_VERILOG)
+	vvp -n build/ctrl/ctrl_tb_mapped.vvp
 
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending

@@ -166,10 +166,17 @@ foreach n pe pa ne na
   meas tran d0_c2$n find v(xread.xc2.$n) at=4.1n
   meas tran d1_c2$n find v(xread.xc2.$n) at=8.1n
 end
-meas tran t90_at when v(xread.at)=high rise=1 from=2.9n
-meas tran t90_bt when v(xread.bt)=high rise=1 from=2.9n
-meas tran t90_af when v(xread.af)=high rise=1 from=6.9n
-meas tran t90_bf when v(xread.bf)=high rise=1 from=6.9n
+
+* at ff the outputs can pass 90% on the data-line swing before SAE, so each step starts at the later of its 90% point and SAE
+meas tran sae_up2 when v(sae)=half rise=2
+meas tran r90_at when v(xread.at)=high cross=last to=4.1n
+meas tran r90_bt when v(xread.bt)=high cross=last to=4.1n
+meas tran r90_af when v(xread.af)=high cross=last from=4.5n to=8.1n
+meas tran r90_bf when v(xread.bf)=high cross=last from=4.5n to=8.1n
+let t90_at = (r90_at + sae_up + abs(r90_at - sae_up))/2
+let t90_bt = (r90_bt + sae_up + abs(r90_bt - sae_up))/2
+let t90_af = (r90_af + sae_up2 + abs(r90_af - sae_up2))/2
+let t90_bf = (r90_bf + sae_up2 + abs(r90_bf - sae_up2))/2
 foreach n at af bt bf
   meas tran e0_$n find v(xread.$n) at=3.4n
   meas tran e1_$n find v(xread.$n) at=7.4n
@@ -311,6 +318,7 @@ foreach n at af bt bf
     setplot $reference
     let td0 = start0 + offset*50p
     let td1 = start1 + offset*50p
+    set step = $&offset
     let amp0 = (2*(e0_$n gt half) - 1)*ipeak
     let amp1 = (2*(e1_$n gt half) - 1)*ipeak
     alter is0_$n exp = [ 0 $&amp0 $&td0 50p $&td0 250p ]
@@ -340,7 +348,7 @@ foreach n at af bt bf
   let commit = (late0 + late1 + abs(late0 - late1))/2
   set wrong0 = $&wrong0
   set wrong1 = $&wrong1
-  echo "strike on $n at offset $&offset, upsets $wrong0 $wrong1"
+  echo "strike on $n at step $step, upsets $wrong0 $wrong1"
   let dip = (supply - qmin0 + qmax1 + abs(supply - qmin0 - qmax1))/2
   set commit = $&commit
   set dip = $&dip

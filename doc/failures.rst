@@ -62,3 +62,8 @@ Word line after the falling edge at ss
 --------------------------------------
 
 In the first 14-cycle readback at ss_1p08V_125C, the word line rose 1.6 ns after CLK and was still high when SAE fired, so the data lines held only about 10 mV at SAE. CLK was driven by an sg13g2_inv_1 into the sequencer's 19 clock pins (about 60 fF), which gave a slow edge, and the first ctlbuf added a long WLEN delay. The benches now drive CLK from an sg13g2_inv_8, and the WLEN chain was shortened as above.
+
+Time step too small at fs
+-------------------------
+
+The readback at fs_1p32V_125C stopped at the first rising clock edge with "timestep too small", trouble with node clk, with the trapezoidal rule and with either linear solver. With gear integration (``method=gear`` in the configuration's spice options) the same ten-access run completed with no bit error, so every bench now runs with gear. The tolerances stay at ngspice's defaults.
