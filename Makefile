@@ -1,7 +1,9 @@
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
-GENERATED := spice/vouchram.sp spice/array.sp
+PATTERNS := readback access energy leakage
+GENERATED := spice/vouchram.sp spice/array.sp bench/readback.pat \
+	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
 .PHONY: all build readback test tcltest logic signoff clean
 
@@ -21,6 +23,12 @@ spice/vouchram.sp: scripts/gen_top.tcl
 
 spice/array.sp: scripts/gen_array.tcl
 	tclsh scripts/gen_array.tcl $@
+
+bench/readback.pat: scripts/patterns.tcl
+	tclsh scripts/patterns.tcl $@
+
+bench/%_stim.sp bench/%.expect: bench/%.pat scripts/stimulus.tcl
+	tclsh scripts/stimulus.tcl $< bench/$*_stim.sp bench/$*.expect
 
 readback: build
 	signoff sim signoff/vouchram.toml readback --corner tt_1p20V_27C

@@ -67,3 +67,8 @@ Time step too small at fs
 -------------------------
 
 The readback at fs_1p32V_125C stopped at the first rising clock edge with "timestep too small", trouble with node clk, with the trapezoidal rule and with either linear solver. With gear integration (``method=gear`` in the configuration's spice options) the same ten-access run completed with no bit error, so every bench now runs with gear. The tolerances stay at ngspice's defaults.
+
+Strike start before SAE at ff
+-----------------------------
+
+With gear integration at ff_1p32V_m40C the strike bench measured nothing, because the first sense-amplifier output had passed its 90% point on the data-line swing before SAE rose, and the measure looked for a rising crossing only after that. Each strike step now starts at the later of the output's last 90% crossing and the SAE rise, and ff gave no upset.

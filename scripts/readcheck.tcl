@@ -73,7 +73,7 @@ proc readcheck::read_expect {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq ""} {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
         }
         if {![regexp {^\s*([0-9]+)\s+([0-9a-fA-F]|z|-)\s*$} $line -> cycle value]} {

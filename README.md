@@ -37,7 +37,26 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), with the sequencer simulated as its mapped kit cells. Readback, access, penalty, offset, energy and leakage come from the whole `signoff run` of signoff/vouchram.toml made by `make test` on this tree. The strike figures at 100 fC come from `signoff sim signoff/vouchram.toml strike --corner C --at qstrike=1e-13` at each corner, after the last change to the strike deck. A worst figure names its corner.
+
+| Row | Limit | Figure | Source | Status |
+|---|---|---|---|---|
+| readback_typical | 0 bit errors | 0 at tt_1p20V_27C | schematic | met |
+| readback | 0 bit errors at every corner | 0 at all five corners | schematic | met |
+| strike (100 fC) | 0 upsets | 0 at tt, sf, ff and fs; 5 of 97 at ss_1p08V_125C | schematic | missed at ss, in signoff/pending |
+| strike_200fc (stretch) | 0 upsets | 1 at tt, 21 at ss (earlier run with the trapezoidal rule) | schematic | stretch, unmet |
+| access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.23 ns, CLK high 2.0 ns | schematic | met |
+| hardening_penalty | 200 ps at every corner | 196 ps at ss; 126 ps at tt | schematic | met |
+| offset_sa_a | 15 mV sigma | 11.5 mV, 50 samples at tt | schematic | met |
+| offset_sa_b | 15 mV sigma | 7.3 mV, 50 samples at tt | schematic | met |
+| read_energy | 1.2 pJ at tt | 2.57 pJ | schematic | missed, in signoff/pending |
+| standby_leakage | 0.5 uA at tt, 27 C | 0.055 uA | schematic | met |
+| standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 8.1 uA | schematic | stretch, unmet |
+| pair_spacing | at least 4 um | none, the read path is not drawn | | in signoff/pending |
+| model_access | 10% | none, the model is not built | | in signoff/pending |
+| sequencer bench, reset, routing and slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none, not built as signoff benches | | in signoff/pending |
+
+The readback also prints the edge-order margins of the access cycle. Their worst values over the five corners are 335 ps from PRE_N rise to WL rise (ff), 110 ps from SAE rise to PRE_N fall (ff), 133 ps from WL fall to PRE_N fall (ff) and 438 ps from the sense-amplifier reset to PRE_N rise (ss), against 50 ps required. The data-line differential at SAE for a read after a read of opposite data is at least 223 mV (ss). The sequencer's Icarus bench passes on the RTL and on the mapped netlist (555 checks each), outside signoff.
 
 ## Building and testing
 
