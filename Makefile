@@ -18,13 +18,13 @@ build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.tcl
 build/ctrl/ctrl.sp: build/ctrl/ctrl_mapped.v scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(KIT_SPICE) $@
 
-spice/vouchram.sp: scripts/gen_top.tcl
+spice/vouchram.sp: scripts/gen_top.tcl scripts/generate.tcl
 	tclsh scripts/gen_top.tcl $@
 
-spice/array.sp: scripts/gen_array.tcl
+spice/array.sp: scripts/gen_array.tcl scripts/generate.tcl
 	tclsh scripts/gen_array.tcl $@
 
-bench/readback.pat: scripts/patterns.tcl
+bench/readback.pat: scripts/patterns.tcl scripts/generate.tcl
 	tclsh scripts/patterns.tcl $@
 
 bench/%_stim.sp bench/%.expect: bench/%.pat scripts/stimulus.tcl

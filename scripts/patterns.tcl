@@ -1,4 +1,5 @@
 # tclsh scripts/patterns.tcl bench/readback.pat
+source [file join [file dirname [info script]] generate.tcl]
 
 # bit b of word w sits in row w/4 at column 4b + (w mod 4), so a physical
 # checkerboard gives every bit of a word the same value.
@@ -45,10 +46,4 @@ proc readback_lines {} {
     return $lines
 }
 
-if {$argc != 1} {
-    puts stderr "usage: tclsh scripts/patterns.tcl OUT.pat"
-    exit 2
-}
-set out [open [lindex $argv 0] w]
-puts $out [join [readback_lines] \n]
-close $out
+write_lines patterns.tcl [readback_lines]
