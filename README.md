@@ -37,14 +37,14 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the sequencer simulated as its mapped kit cells. Readback, access, penalty, offset, energy and leakage come from the whole `signoff run` of signoff/vouchram.toml made by `make test` on this tree. The strike figures at 100 fC come from `signoff sim signoff/vouchram.toml strike --corner C --at qstrike=1e-13` at each corner, after the last change to the strike deck. A worst figure names its corner.
+Every figure below comes from the schematic (no block is drawn yet), with the sequencer simulated as its mapped kit cells. All of them come from the whole `signoff run` of signoff/vouchram.toml that `.ci/run` made through `make test` in a fresh clone of this tree, which ended SIGNOFF OPEN. A worst figure names its corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | readback_typical | 0 bit errors | 0 at tt_1p20V_27C | schematic | met |
 | readback | 0 bit errors at every corner | 0 at all five corners | schematic | met |
 | strike (100 fC) | 0 upsets | 0 at tt, sf, ff and fs; 5 of 97 at ss_1p08V_125C | schematic | missed at ss, in signoff/pending |
-| strike_200fc (stretch) | 0 upsets | 1 at tt, 21 at ss (earlier run with the trapezoidal rule) | schematic | stretch, unmet |
+| strike_200fc (stretch) | 0 upsets | 0 at ff, 1 at tt and fs, 8 at sf, 21 at ss | schematic | stretch, unmet |
 | access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.23 ns, CLK high 2.0 ns | schematic | met |
 | hardening_penalty | 200 ps at every corner | 196 ps at ss; 126 ps at tt | schematic | met |
 | offset_sa_a | 15 mV sigma | 11.5 mV, 50 samples at tt | schematic | met |
