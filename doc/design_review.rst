@@ -48,7 +48,7 @@ The plan was reviewed before design work in three independent passes, each given
      - serious
      - Ten whole-macro cycles are timed at ss and the budgets are set from the measured rate. A readback run over 25 minutes is split across runs in the locked limits, never shortened. Faults aim at block benches.
      - doc/runtime.rst records the rate; .ci/run prints the elapsed time of each configuration
-     - 6.8 core-seconds a cycle at ss; in CI one readback run took 28 to 33 minutes with eight runs sharing eight cores, and the whole run about 206 core-minutes, both over budget (doc/runtime.rst)
+     - 6.8 core-seconds a cycle at ss; in CI one readback run took 28 to 36 minutes with eight runs sharing eight cores, and the whole run 206 to 230 core-minutes, both over budget (doc/runtime.rst)
    * - 7
      - Read energy at tt with a full-row word line came to 1.07 to 1.21 pJ against the 1.2 pJ limit.
      - serious

@@ -58,10 +58,10 @@ Control delays too long
 
 The first ctlbuf made W 0.99 ns at tt (about 1.6 ns at ss) and delayed WLEN 0.69 ns after the last row-address change at ss, which cut the word-line time. Shorter long-channel devices in the chains fixed both (SAE chain 1.2 um to 0.9 um, WLEN chain 1.0 um and 0.5 um to 0.45 um and 0.30 um).
 
-Word line after the falling edge at ss
---------------------------------------
+Small data-line differential at ss
+----------------------------------
 
-In the first 14-cycle readback at ss_1p08V_125C, the word line rose 1.6 ns after CLK and was still high when SAE fired, so the data lines held only about 10 mV at SAE. CLK was driven by an sg13g2_inv_1 into the sequencer's 19 clock pins (about 60 fF), which gave a slow edge, and the first ctlbuf added a long WLEN delay. The benches now drive CLK from an sg13g2_inv_8, and the WLEN chain was shortened as above.
+In the first 14-cycle readback at ss_1p08V_125C, the data lines held only about 10 mV at SAE, and the read was right only because the sense amplifiers resolved while the word line was still on. The word line rose 1.6 ns after CLK, because CLK was driven by an sg13g2_inv_1 into the sequencer's 19 clock pins (about 60 fF) and the first ctlbuf added a long WLEN delay. With CLK driven from an sg13g2_inv_8 and the shorter WLEN chain, the word line rose 1.3 ns after CLK, but the differential at SAE was still 25 to 30 mV. A probe of one column showed BLB falling to 0.1 V while DLB stayed near VDD. The column mux had only NMOS pass gates, which stay off until the bit line has fallen by a threshold (about 0.5 V at ss and 125 C). PMOS read pass gates were added beside the NMOS write pass gates. The same ten-access run then gave 217 mV, and the readback in CI gave at least 223 mV at ss.
 
 Time step too small at fs
 -------------------------

@@ -45,6 +45,6 @@ The readback pattern holds 168 cycles and a closing edge, so one readback run is
 Measured times
 --------------
 
-The run of ``.ci/run`` in a fresh clone on eight cores took 33.4 minutes. Its whole ``signoff run`` took 2,000 s, and its runs added up to about 206 core-minutes, taken from the times of each run's files. That is over the 200 core-minutes allowed. The five readback runs shared the eight cores with the other benches and took 28 to 33 minutes each. That is longer than the 19 minutes that the rate of a run on its own gives, and over the 25 minutes budgeted for one run. The pattern is not shortened. Gear integration, which the fs corner needs, is slower than the trapezoidal rule that the ten-cycle timing used.
+Two runs of ``.ci/run`` in fresh clones on eight cores took 33.4 and 35.8 minutes. Their runs added up to about 206 and 230 core-minutes, taken from the times of each run's files, which is over the 200 core-minutes allowed. The five readback runs shared the eight cores with the other benches and took 28 to 36 minutes each. That is longer than the 19 minutes that the rate of a run on its own gives, and over the 25 minutes budgeted for one run. The pattern is not shortened. Gear integration, which the fs corner needs, is slower than the trapezoidal rule that the ten-cycle timing used.
 
 The elapsed time of each configuration is printed by ``make test``.
