@@ -202,6 +202,19 @@ proc readcheck::q_figures {wave edges expect vdd} {
     return [list $errors [expr {1e3 * [least $margins q_margin_mv]}]]
 }
 
+# time from each event to the PRE_N fall of its own cycle
+proc readcheck::to_pre_fall {times edges pre_fall_in figure event} {
+    set result {}
+    foreach time $times {
+        set cycle [cycle_of $edges $time]
+        if {![dict exists $pre_fall_in $cycle]} {
+            error "$figure: no PRE_N fall in the cycle of the $event at $time"
+        }
+        lappend result [expr {[lindex [dict get $pre_fall_in $cycle] 0] - $time}]
+    }
+    return $result
+}
+
 proc readcheck::timing_figures {wave edges vdd} {
     variable sa_reset_level
     set half [expr {$vdd / 2.0}]
@@ -235,23 +248,8 @@ proc readcheck::timing_figures {wave edges vdd} {
         lappend pre_wl [tcl::mathfunc::min {*}$candidates]
     }
 
-    set sae_pre {}
-    foreach time $sae_rise {
-        set cycle [cycle_of $edges $time]
-        if {![dict exists $pre_fall_in $cycle]} {
-            error "sae_pre_ps: no PRE_N fall in the cycle of the SAE rise at $time"
-        }
-        lappend sae_pre [expr {[lindex [dict get $pre_fall_in $cycle] 0] - $time}]
-    }
-
-    set wl_pre {}
-    foreach time $wl_fall {
-        set cycle [cycle_of $edges $time]
-        if {![dict exists $pre_fall_in $cycle]} {
-            error "wl_pre_ps: no PRE_N fall in the cycle of the word-line fall at $time"
-        }
-        lappend wl_pre [expr {[lindex [dict get $pre_fall_in $cycle] 0] - $time}]
-    }
+    set sae_pre [to_pre_fall $sae_rise $edges $pre_fall_in "sae_pre_ps" "SAE rise"]
+    set wl_pre [to_pre_fall $wl_fall $edges $pre_fall_in "wl_pre_ps" "word-line fall"]
 
     # the last SAE pulse may have no later PRE_N rise when idle cycles end the run
     set sa_reset {}
