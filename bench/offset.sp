@@ -27,7 +27,7 @@ xcsae sae vss cparasitic c=15f
 * sense amplifiers under test, loaded by the DICE ports
 xsaa dl_a dlb_a sae at af vdd vss sa
 xsab dl_b dlb_b sae bt bf vdd vss sa
-xdice at af bt bf sae n0 n1 n2 n3 vdd vss dice
+xdice at af bt bf n0 n1 n2 n3 vdd vss dice
 
 .save v(at) v(af) v(bt) v(bf)
 
