@@ -1,30 +1,34 @@
 .subckt sa dl dlb sae out outb vdd vss
-* input pair, gates on the data lines
-xin0 di dl tail vss sg13_lv_nmos w=1.6u l=0.32u       ; 0.51 um2, about 7.7 mV of pair offset sigma
-xin1 dib dlb tail vss sg13_lv_nmos w=1.6u l=0.32u
-xtail tail sae vss vss sg13_lv_nmos w=1.5u l=0.13u    ; about the pair width, so the tail never sets the resolution time
+* isolation
+xiso0 dl sae x vdd sg13_lv_pmos w=1.0u l=0.13u       ; resets the latch from DL well before PRE_N rises at ss
+xiso1 dlb sae xb vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * latch
-xn0 x xb di vss sg13_lv_nmos w=1.6u l=0.32u           ; 0.51 um2 as well, since the latch gain before regeneration is only about 1.5
-xn1 xb x dib vss sg13_lv_nmos w=1.6u l=0.32u
+xn0 x xb tail vss sg13_lv_nmos w=1.6u l=0.32u         ; 0.51 um2, about 7.7 mV of pair offset sigma
+xn1 xb x tail vss sg13_lv_nmos w=1.6u l=0.32u
 xp0 x xb vdd vdd sg13_lv_pmos w=1.0u l=0.5u           ; 0.5 um2, about 4.4 mV of pair offset sigma
 xp1 xb x vdd vdd sg13_lv_pmos w=1.0u l=0.5u
+xtail tail sae vss vss sg13_lv_nmos w=1.5u l=0.13u    ; about the pair width, so the tail never sets the resolution time
 
-* precharge while SAE is low
-* The latch and its inner nodes are reset from VDD, not from the data lines, so a write on DL and DLB leaves both outputs low.
-xrx x sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrxb xb sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xrd di sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u        ; clears the inner nodes, so no decision is remembered
-xrdb dib sae vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+* sae inverter for the output gates
+xsaep saeb sae vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xsaen saeb sae vss vss sg13_lv_nmos w=0.6u l=0.13u    ; fast fall opens the output header
 
-* output buffers, low while the latch is reset
-xno0 out x vss vss sg13_lv_nmos w=2.0u l=0.13u        ; holds a low output against the 0.27 mA peak of a 100 fC strike at ss
-xpo0 out x vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2       ; holds a high output against the same peak
-xno1 outb xb vss vss sg13_lv_nmos w=2.0u l=0.13u
-xpo1 outb xb vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=2
+* outputs, nor of the latch node and saeb
+* The outputs stay low unless SAE is high, because the latch follows DL and DLB through the isolation devices in a write.
+xhead os saeb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2    ; shared by both outputs, so a high output restores more than the 0.27 mA peak of a 100 fC strike at ss
+xop0 out xb os vdd sg13_lv_pmos w=2.5u l=0.13u
+xon0 out xb vss vss sg13_lv_nmos w=1.5u l=0.13u       ; holds a low output against the same peak
+xon0s out saeb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xop1 outb x os vdd sg13_lv_pmos w=2.5u l=0.13u
+xon1 outb x vss vss sg13_lv_nmos w=1.5u l=0.13u
+xon1s outb saeb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xjos os vss vss vss sg13_lv_nmos w=0.15u l=0.13u      ; junction to ground, since os floats between off pmos in hold
 
 * wire loads
 xcx x vss cparasitic c=1f
 xcxb xb vss cparasitic c=1f
 xctail tail vss cparasitic c=1f
+xcsaeb saeb vss cparasitic c=0.5f
+xcos os vss cparasitic c=0.5f
 .ends
