@@ -5,7 +5,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp spice/array.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build readback test tcltest logic signoff clean
+.PHONY: all build readback test tcltest logic signoff crossings mismatch strike-sweep clean
 
 all: readback
 
@@ -53,6 +53,24 @@ signoff: build
 	    echo "$$config: $$(tail -n 1 build/$$(basename $$config .toml).signoff.txt) in $$(( $$(date +%s) - start )) s"; \
 	    [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# runs outside CI, recorded in doc/
+CROSSINGS := ss_1p08V_m40C,ff_1p08V_125C,ss_1p08V_125C_bcs,ff_1p32V_m40C_wcs
+SWEEP_NODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29
+JOBS ?= 4
+
+crossings: build
+	signoff sim -j $(JOBS) bench/crossings.toml penalty strike access --corner $(CROSSINGS) --out build/crossings
+	signoff sim -j $(JOBS) bench/crossings.toml offset --samples 20 --corner $(CROSSINGS) --out build/crossings_offset
+
+mismatch: build
+	signoff sim -j $(JOBS) bench/mismatch.toml penalty --corner tt_1p20V_27C,ss_1p08V_125C --out build/mismatch_penalty
+	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C --at qstrike=1e-13 --out build/mismatch_strike
+
+strike-sweep: build
+	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
+	tclsh scripts/strikelog.tcl doc/strike_sweep_table.rst $$(for log in build/strike_sweep/spec/strike_sweep/*/run.log; do \
+	    run=$$(basename $$(dirname $$log)); echo "$${run%%_only*}=$$log"; done)
 
 clean:
 	rm -rf build
