@@ -72,3 +72,28 @@ Strike start before SAE at ff
 -----------------------------
 
 With gear integration at ff_1p32V_m40C the strike bench measured nothing, because the first sense-amplifier output had passed its 90% point on the data-line swing before SAE rose, and the measure looked for a rising crossing only after that. Each strike step now starts at the later of the output's last 90% crossing and the SAE rise, and ff gave no upset.
+
+Stage 1 too slow once gated by OE
+---------------------------------
+
+Gating C1a and C1b by OE made each of their stacks three high. With 0.8 um and 1.5 um data devices and enable devices twice as wide, the penalty bench gave 311 ps at ss_1p08V_125C, with C1 at 176 ps and 200 ps and C2 88 ps behind the reference inverter. A sweep of the sizes on the penalty bench at ss showed that C1 was limited by its own stack and by the slow edge of N0 through the DICE port. The enable devices were made three times as wide as the data devices (their gates are still while reading, so they cost no switching energy), the data devices of C1 were widened to 2.2 um and 3.4 um, C2 to 3.4 um and 5 um, the port pull-up to 6 um with a 2 um inverter ahead of it, and wide devices were split into fingers to cut their junction capacitance. The penalty became 126 ps at ss and 83 ps at tt.
+
+Sense amplifier with a built-in offset
+--------------------------------------
+
+A StrongARM latch with its input pair on DL and DLB was tried in place of the isolated latch, so that a write on the data lines could never reach the outputs. The offset bench gave 18.7 mV and 17.1 mV sigma over 50 samples and -11.6 mV without mismatch. Both latch nodes fall together before the latch regenerates, so the output inverters switch during that common-mode fall, and their unequal loads (the port inverter on one side and the port pull-down on the other) feed back unequally. With twice the device areas the latch no longer changed its decision across the bench's 64 mV range. The isolated latch was kept, and its outputs were made NOR gates of the latch node and a local inverse of SAE, so they stay low whenever SAE is low. The offset bench then gave 11.3 mV and 7.1 mV.
+
+Sense-amplifier outputs weaker than a strike
+--------------------------------------------
+
+The first NOR output stage had a 1.2 um pull-up header for each output in series with a 1.2 um data device, about 64 uA at ss against the 0.27 mA peak of a 100 fC strike. A struck high output would have collapsed for about 450 ps and delayed the DICE write past the end of SAE. This was found by reading the circuit before it was simulated. Both outputs now share one 5 um header, with 2.5 um data devices and 1.5 um pull-downs.
+
+Strike bench too slow for CI
+----------------------------
+
+The strike bench with the sequencer's clock gates and ctlbuf took about 15 s a strike run, about 30 minutes for one charge at one corner. Two columns of 16 cells, four clock gates and a 10 ps largest time step made most of it. The bench now reads both words from one column, keeps only the clock gate and AND gate of the SAE path, and lets ngspice take steps of up to 20 ps, which moved Q's crossing by less than 6 ps. A strike run takes about 3 s.
+
+Strike times read from the wrong plot
+-------------------------------------
+
+The first strike bench printed empty strike times and failed to index its list of times. ngspice looks up ``$&name`` in the current plot, which after each ``tran`` is the new run, so every value taken from the unstruck run must be copied into a variable before the next ``tran``. A list of one time is a scalar that cannot be indexed, so every node class now has at least two strike times.
