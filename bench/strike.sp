@@ -257,8 +257,8 @@ set sae1 = $&sae1
 set sae2 = $&sae2
 set ref_a = $&ref_a
 set ref_b = $&ref_b
-set q80a = $&q80a
-set q20b = $&q20b
+set hold0 = $&hold0
+set hold1 = $&hold1
 let index = 0
 let upsets = 0
 let strikes = 0
@@ -341,8 +341,8 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb
     meas tran n1b find v(xread.n1) at=$due2
     meas tran n2b find v(xread.n2) at=$due2
     meas tran n3b find v(xread.n3) at=$due2
-    meas tran qmin_a min v(q) from=$q80a to=$due1
-    meas tran qmax_b max v(q) from=$q20b to=$due2
+    meas tran qmax_hold max v(q) from=$hold0 to=$sae1
+    meas tran qmin_hold min v(q) from=$hold1 to=$due1
     let stale_a = ((n0a lt half) & (n2a lt half)) | ((n1a gt half) & (n3a gt half))
     let stale_b = ((n0b gt half) & (n2b gt half)) | ((n1b lt half) & (n3b lt half))
     let wrong_a = (crossings_a ne 1) | (qa lt half) | stale_a
@@ -351,9 +351,9 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb
     if half - qb < margin
       let margin = half - qb
     end
-    let dip = supply - qmin_a
-    if qmax_b > dip
-      let dip = qmax_b
+    let dip = supply - qmin_hold
+    if qmax_hold > dip
+      let dip = qmax_hold
     end
 
     * dice commit, the later of n1 and n3 past half after each SAE rise
@@ -400,8 +400,10 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb
     if $commit > worst_commit
       let worst_commit = $commit
     end
-    if $dip > worst_dip
-      let worst_dip = $dip
+    if trial = 0
+      if $dip > worst_dip
+        let worst_dip = $dip
+      end
     end
     destroy $run
     alter $source0 exp = [ 0 0 1n 50p 1n 250p ]
@@ -414,13 +416,13 @@ let strike_delay_ps = worst_delay*1e12
 let hold_strike_delay_ps = worst_hold_delay*1e12
 let q_margin_due_mv = worst_margin*1000
 let dice_commit_margin_ps = (width - worst_commit)*1e12
-let q_disturbance_mv = worst_dip*1000
+let hold_q_disturbance_mv = worst_dip*1000
 echo "upsets = $&upsets"
 echo "strikes = $&strikes"
 echo "strike_delay_ps = $&strike_delay_ps"
 echo "hold_strike_delay_ps = $&hold_strike_delay_ps"
 echo "q_margin_due_mv = $&q_margin_due_mv"
 echo "dice_commit_margin_ps = $&dice_commit_margin_ps"
-echo "q_disturbance_mv = $&q_disturbance_mv"
+echo "hold_q_disturbance_mv = $&hold_q_disturbance_mv"
 .endc
 .end
