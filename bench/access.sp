@@ -6,6 +6,10 @@ vouchram clock-to-q access on the last row
 .include fixture.sp
 .include access_stim.sp
 
+* macro
+vdd vdd 0 {vdd}
+xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
+
 .tran 200p {tstop}
 
 .control

@@ -1,5 +1,4 @@
-* supplies: the macro array and periphery, the sequencer, and the bench's own input drivers
-vdd vdd 0 {vdd}
+* sequencer and input driver supplies
 vddc vddc 0 {vdd}
 vbench vbench 0 {vdd}
 
@@ -19,9 +18,6 @@ xdrvd0 d0 d0_src vbench 0 sg13g2_inv_1
 xdrvd1 d1 d1_src vbench 0 sg13g2_inv_1
 xdrvd2 d2 d2_src vbench 0 sg13g2_inv_1
 xdrvd3 d3 d3_src vbench 0 sg13g2_inv_1
-
-* macro
-xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
 
 * output loads
 xload0 q0 0 cparasitic c={cq}
