@@ -9,10 +9,10 @@ proc bus {name first last} {
 }
 
 # writes the lines to the one file named on the command line
-proc write_lines {script lines} {
+proc write_lines {script lines {usage OUT}} {
     global argc argv
     if {$argc != 1} {
-        puts stderr "usage: tclsh scripts/$script OUT"
+        puts stderr "usage: tclsh scripts/$script $usage"
         exit 2
     }
     set out [open [lindex $argv 0] w]
