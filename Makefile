@@ -2,7 +2,7 @@ KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 PATTERNS := readback access energy leakage
-GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/readback.pat \
+GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
 .PHONY: all build readback test tcltest logic signoff clean
@@ -26,6 +26,9 @@ bench/energy_top.sp: scripts/gen_top.tcl scripts/generate.tcl
 
 spice/array.sp: scripts/gen_array.tcl scripts/generate.tcl
 	tclsh scripts/gen_array.tcl $@
+
+bench/array_preset.sp: scripts/gen_array.tcl scripts/generate.tcl
+	tclsh scripts/gen_array.tcl -preset $@
 
 bench/readback.pat: scripts/patterns.tcl scripts/generate.tcl
 	tclsh scripts/patterns.tcl $@

@@ -4,6 +4,7 @@ vouchram clock-to-q access on the last row
 .include ../spice/array.sp
 .include ../spice/vouchram.sp
 .include fixture.sp
+.include array_preset.sp
 .include access_stim.sp
 
 * macro

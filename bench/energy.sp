@@ -4,6 +4,7 @@ vouchram read energy from vdd
 .include ../spice/array.sp
 .include energy_top.sp
 .include fixture.sp
+.include array_preset.sp
 .include energy_stim.sp
 
 * macro with one supply a block, so the read energy can be split

@@ -4,6 +4,7 @@ vouchram standby current with the clock stopped
 .include ../spice/array.sp
 .include ../spice/vouchram.sp
 .include fixture.sp
+.include array_preset.sp
 .include leakage_stim.sp
 
 * macro

@@ -4,6 +4,7 @@ vouchram readback of a checkerboard and its inverse
 .include ../spice/array.sp
 .include ../spice/vouchram.sp
 .include fixture.sp
+.include array_preset.sp
 .include readback_stim.sp
 
 * macro
