@@ -44,15 +44,15 @@ xctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2
 + pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd 0 ctlbuf
 
 * line loads as estimated in ctlbuf, one kit gate on the timed lines
-xcpre pre_n 0 cparasitic c=62f
-xcwlen wlen 0 cparasitic c=57f
-xccs0 cs0 0 cparasitic c=63f
-xccs1 cs1 0 cparasitic c=60f
-xccs2 cs2 0 cparasitic c=63f
-xccs3 cs3 0 cparasitic c=63f
+xcpre pre_n 0 cparasitic c=50f
+xcwlen wlen 0 cparasitic c=19f
+xccs0 cs0 0 cparasitic c=42f
+xccs1 cs1 0 cparasitic c=40f
+xccs2 cs2 0 cparasitic c=42f
+xccs3 cs3 0 cparasitic c=42f
 xcwe we 0 cparasitic c=22f
-xcsae sae 0 cparasitic c=122f
-xcoe oe 0 cparasitic c=50f
+xcsae sae 0 cparasitic c=68f
+xcoe oe 0 cparasitic c=55f
 xcwd0 wd0 0 cparasitic c=10f
 xcwd1 wd1 0 cparasitic c=10f
 xcwd2 wd2 0 cparasitic c=10f
@@ -63,10 +63,10 @@ xgcs1 cs1_g cs1 vdrv 0 sg13g2_inv_1
 xgsae sae_g sae vdrv 0 sg13g2_inv_1
 
 * row address into the predecoder
-xcra0 ra0 0 cparasitic c=27f
-xcra1 ra1 0 cparasitic c=27f
-xcra2 ra2 0 cparasitic c=27f
-xcra3 ra3 0 cparasitic c=27f
+xcra0 ra0 0 cparasitic c=21f
+xcra1 ra1 0 cparasitic c=21f
+xcra2 ra2 0 cparasitic c=21f
+xcra3 ra3 0 cparasitic c=21f
 xgra0 ra0_g ra0 vdrv 0 sg13g2_inv_1
 xgra1 ra1_g ra1 vdrv 0 sg13g2_inv_1
 xgra2 ra2_g ra2 vdrv 0 sg13g2_inv_1

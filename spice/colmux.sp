@@ -1,13 +1,13 @@
 .subckt colmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 pre_n dl dlb vdd vss
 * column select inverters
-xip0 csb0 cs0 vdd vdd sg13_lv_pmos w=0.60u l=0.13u    ; two 1 um pass gates and local wire
-xin0 csb0 cs0 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xip1 csb1 cs1 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xin1 csb1 cs1 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xip2 csb2 cs2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xin2 csb2 cs2 vss vss sg13_lv_nmos w=0.30u l=0.13u
-xip3 csb3 cs3 vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xin3 csb3 cs3 vss vss sg13_lv_nmos w=0.30u l=0.13u
+xip0 csb0 cs0 vdd vdd sg13_lv_pmos w=0.40u l=0.13u    ; two 1 um pass gates and local wire, small because every column select carries four of these
+xin0 csb0 cs0 vss vss sg13_lv_nmos w=0.20u l=0.13u
+xip1 csb1 cs1 vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xin1 csb1 cs1 vss vss sg13_lv_nmos w=0.20u l=0.13u
+xip2 csb2 cs2 vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xin2 csb2 cs2 vss vss sg13_lv_nmos w=0.20u l=0.13u
+xip3 csb3 cs3 vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xin3 csb3 cs3 vss vss sg13_lv_nmos w=0.20u l=0.13u
 
 * write pass gates, strong near ground
 xn0 bl0 cs0 dl vss sg13_lv_nmos w=0.60u l=0.13u    ; a few hundred ohms against the write driver
@@ -33,7 +33,7 @@ xpb3 blb3 csb3 dlb vdd sg13_lv_pmos w=1.00u l=0.13u
 * data-line precharge
 xpdl dl pre_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u    ; resets both sense amplifiers through their isolation devices well before PRE_N rises at ss
 xpdlb dlb pre_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xeq dl pre_n dlb vdd sg13_lv_pmos w=0.60u l=0.13u
+xeq dl pre_n dlb vdd sg13_lv_pmos w=0.30u l=0.13u    ; equalise only, the pull-ups set the level
 
 * wire loads
 xccsb0 csb0 vss cparasitic c=2f

@@ -3,30 +3,30 @@
 * pre_n delay chain
 xpd1p pd1 pre_n_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 xpd1n pd1 pre_n_i vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpd2p pd2 pd1 vdd vdd sg13_lv_pmos w=0.30u l=0.80u    ; long channel delays precharge until wlen has fallen and sae has risen
-xpd2n pd2 pd1 vss vss sg13_lv_nmos w=0.15u l=0.80u
+xpd2p pd2 pd1 vdd vdd sg13_lv_pmos w=0.30u l=1.10u    ; long channel delays precharge until the word line has fallen and sae has risen
+xpd2n pd2 pd1 vss vss sg13_lv_nmos w=0.15u l=1.10u
 
 * pre_n, fast rise and late fall
-xpnp1 pnm pre_n_i vdd vdd sg13_lv_pmos w=2.40u l=0.13u    ; two-high stack into the 9 um driver
-xpnp2 pnb pd2 pnm vdd sg13_lv_pmos w=2.40u l=0.13u        ; delayed input nearest the output because it arrives last
-xpnn1 pnb pre_n_i vss vss sg13_lv_nmos w=0.60u l=0.13u
-xpnn2 pnb pd2 vss vss sg13_lv_nmos w=0.60u l=0.13u
-xpop pre_n pnb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 65 fF, 60 precharge gates (30 um) and 15 fF of wire
-xpon pre_n pnb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xpnp1 pnm pre_n_i vdd vdd sg13_lv_pmos w=1.20u l=0.13u    ; two-high stack into the 4.5 um driver
+xpnp2 pnb pd2 pnm vdd sg13_lv_pmos w=1.20u l=0.13u        ; delayed input nearest the output because it arrives last
+xpnn1 pnb pre_n_i vss vss sg13_lv_nmos w=0.30u l=0.13u
+xpnn2 pnb pd2 vss vss sg13_lv_nmos w=0.30u l=0.13u
+xpop pre_n pnb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2    ; drives about 52 fF, 16 bit-line (12 um) and 4 data-line (11 um) precharge gates and 15 fF of wire
+xpon pre_n pnb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * wlen and we delay chain
 xwd1p wdly1 wlen_i vdd vdd sg13_lv_pmos w=0.30u l=0.45u    ; long channel covers flip-flop clock-to-q and the predecoder on ra
 xwd1n wdly1 wlen_i vss vss sg13_lv_nmos w=0.15u l=0.45u
-xwd2p wdly2 wdly1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u    ; trims the delay, so wlen rises about 0.35 ns after ra at ss
+xwd2p wdly2 wdly1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u    ; trims the delay, so wlen rises about 0.25 ns after ra at ss
 xwd2n wdly2 wdly1 vss vss sg13_lv_nmos w=0.15u l=0.30u
 
 * wlen, late rise and fast fall
-xwnn1 wnb wdly2 wns vss sg13_lv_nmos w=1.50u l=0.13u    ; two-high stack into the 9 um driver, delayed input nearest the output because it arrives last
-xwnn2 wns wlen_i vss vss sg13_lv_nmos w=1.50u l=0.13u
-xwnp1 wnb wlen_i vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-xwnp2 wnb wdly2 vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-xwop wlen wnb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 60 fF, eight predecoder gates (16 um) and 15 fF of wire with room for more decoder inputs
-xwon wlen wnb vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xwnn1 wnb wdly2 wns vss sg13_lv_nmos w=0.60u l=0.13u    ; two-high stack into the 2.25 um driver, delayed input nearest the output because it arrives last
+xwnn2 wns wlen_i vss vss sg13_lv_nmos w=0.60u l=0.13u
+xwnp1 wnb wlen_i vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xwnp2 wnb wdly2 vdd vdd sg13_lv_pmos w=0.40u l=0.13u
+xwop wlen wnb vdd vdd sg13_lv_pmos w=1.50u l=0.13u    ; drives about 21 fF, the four low predecoder gates (4 um) and 15 fF of wire
+xwon wlen wnb vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * we, late rise and fast fall
 xenn1 enb wdly2 ens vss sg13_lv_nmos w=0.60u l=0.13u    ; shares the wlen delay, which always rises with we_i
@@ -45,35 +45,35 @@ xsd3p sd3 sd2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u    ; restores a sharp edge at
 xsd3n sd3 sd2 vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * sae pulse
-xsnn1 snb sae_i sns vss sg13_lv_nmos w=2.0u l=0.13u    ; two-high stack into the 13.5 um driver, level input nearest the output because it starts the pulse
-xsnn2 sns sd3 vss vss sg13_lv_nmos w=2.0u l=0.13u
-xsnp1 snb sae_i vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsnp2 snb sd3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xsop sae snb vdd vdd sg13_lv_pmos w=9.0u l=0.13u ng=4    ; drives about 125 fF, 8 sense amplifiers (48 um), 4 dice port pairs (20 um) and 15 fF of wire
-xson sae snb vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2
+xsnn1 snb sae_i sns vss sg13_lv_nmos w=1.2u l=0.13u    ; two-high stack into the 7.5 um driver, level input nearest the output because it starts the pulse
+xsnn2 sns sd3 vss vss sg13_lv_nmos w=1.2u l=0.13u
+xsnp1 snb sae_i vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xsnp2 snb sd3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u
+xsop sae snb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2    ; drives about 70 fF, the gates of 8 sense amplifiers (two 1.0 um isolation devices, a 1.5 um tail and an sae inverter each, about 35 um) and 15 fF of wire
+xson sae snb vss vss sg13_lv_nmos w=2.5u l=0.13u
 
 * column selects
-xc0ip c0b cs_i0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; fanout of five into the driver
-xc0in c0b cs_i0 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xc0op cs0 c0b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3    ; drives about 63 fF, 16 decoder inputs (24 um), 8 mux pass gates (5 um) and 15 fF of wire
-xc0on cs0 c0b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
-xc1ip c1b cs_i1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xc1in c1b cs_i1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xc1op cs1 c1b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
-xc1on cs1 c1b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
-xc2ip c2b cs_i2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xc2in c2b cs_i2 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xc2op cs2 c2b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
-xc2on cs2 c2b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
-xc3ip c3b cs_i3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xc3in c3b cs_i3 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xc3op cs3 c3b vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=3
-xc3on cs3 c3b vss vss sg13_lv_nmos w=3.0u l=0.13u ng=2
+xc0ip c0b cs_i0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; fanout of four into the driver
+xc0in c0b cs_i0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc0op cs0 c0b vdd vdd sg13_lv_pmos w=2.4u l=0.13u    ; drives about 42 fF, 16 decoder inputs (11 um), 8 mux pass gates and 4 select inverters (6 um) and 15 fF of wire
+xc0on cs0 c0b vss vss sg13_lv_nmos w=1.2u l=0.13u
+xc1ip c1b cs_i1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc1in c1b cs_i1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc1op cs1 c1b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xc1on cs1 c1b vss vss sg13_lv_nmos w=1.2u l=0.13u
+xc2ip c2b cs_i2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc2in c2b cs_i2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc2op cs2 c2b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xc2on cs2 c2b vss vss sg13_lv_nmos w=1.2u l=0.13u
+xc3ip c3b cs_i3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xc3in c3b cs_i3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc3op cs3 c3b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xc3on cs3 c3b vss vss sg13_lv_nmos w=1.2u l=0.13u
 
 * output enable
 xoip oeb oe_i vdd vdd sg13_lv_pmos w=0.60u l=0.13u
 xoin oeb oe_i vss vss sg13_lv_nmos w=0.30u l=0.13u
-xoop oe oeb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2    ; drives about 50 fF, 12 c-element enables, 4 oe inverters (22 um) and 15 fF of wire
+xoop oe oeb vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=2    ; drives about 55 fF, 12 c-element rail nmos of 1 to 2 um, 12 small oe inverters and 15 fF of wire, and stays still during reads
 xoon oe oeb vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * write data
