@@ -1,15 +1,16 @@
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp spice/array.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build readback test tcltest logic signoff clean
+.PHONY: all build layout layout-png readback test tcltest logic signoff clean
 
 all: readback
 
-build: build/ctrl/ctrl.sp $(GENERATED)
+build: build/ctrl/ctrl.sp $(GENERATED) build/layout/readpath.mag
 
 build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.tcl
 	mkdir -p build/ctrl
@@ -29,6 +30,13 @@ bench/readback.pat: scripts/patterns.tcl scripts/generate.tcl
 
 bench/%_stim.sp bench/%.expect: bench/%.pat scripts/stimulus.tcl
 	tclsh scripts/stimulus.tcl $< bench/$*_stim.sp bench/$*.expect
+
+layout: build/layout/readpath.mag
+
+build/layout/readpath.mag: layout/readpath.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readpath.tcl < /dev/null > build/layout/readpath.log 2>&1
+	@test -f $@ || { tail -n 5 build/layout/readpath.log; exit 1; }
 
 readback: build
 	signoff sim signoff/vouchram.toml readback --corner tt_1p20V_27C
