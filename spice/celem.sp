@@ -15,10 +15,4 @@ xjpe pe vss vss vss sg13_lv_nmos w=0.15u l=0.13u
 xjpa pa vss vss vss sg13_lv_nmos w=0.15u l=0.13u
 xjne ne vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xjna na vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-
-* wire loads
-xcpe pe vss cparasitic c=0.5f
-xcpa pa vss cparasitic c=0.5f
-xcne ne vss cparasitic c=0.5f
-xcna na vss cparasitic c=0.5f
 .ends

@@ -21,12 +21,4 @@ xbtn btb bt vss vss sg13_lv_nmos w=2.0u l=0.13u
 xbtp btb bt vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xwpb n2 btb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=2
 xwnb n2 bf vss vss sg13_lv_nmos w=3.0u l=0.13u
-
-* wire loads
-xc0 n0 vss cparasitic c=1f
-xc1 n1 vss cparasitic c=1f
-xc2 n2 vss cparasitic c=1f
-xc3 n3 vss cparasitic c=1f
-xcatb atb vss cparasitic c=0.5f
-xcbtb btb vss cparasitic c=0.5f
 .ends

@@ -30,17 +30,4 @@ xkb1p c1b c1bk vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 
 * q driver
 xc2 c1a c1b oe oebq q vdd vss celem wn=3.4u wp=5.0u wen=10.0u wep=15.0u ngn=2 ngp=2 ngen=4 ngep=5    ; three-high stacks about twice the einvn_2 strength
-
-* wire loads
-xcat at vss cparasitic c=2f
-xcaf af vss cparasitic c=2f
-xcbt bt vss cparasitic c=2f
-xcbf bf vss cparasitic c=2f
-xcn0 n0 vss cparasitic c=2f
-xcn2 n2 vss cparasitic c=2f
-xcc1a c1a vss cparasitic c=2f
-xcc1b c1b vss cparasitic c=2f
-xcoeba oeba vss cparasitic c=1f
-xcoebb oebb vss cparasitic c=1f
-xcoebq oebq vss cparasitic c=1f
 .ends

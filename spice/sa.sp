@@ -24,11 +24,4 @@ xop1 outb x os vdd sg13_lv_pmos w=2.5u l=0.13u
 xon1 outb x vss vss sg13_lv_nmos w=1.5u l=0.13u
 xon1s outb saeb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xjos os vss vss vss sg13_lv_nmos w=0.15u l=0.13u      ; junction to ground, since os floats between off pmos in hold
-
-* wire loads
-xcx x vss cparasitic c=1f
-xcxb xb vss cparasitic c=1f
-xctail tail vss cparasitic c=1f
-xcsaeb saeb vss cparasitic c=0.5f
-xcos os vss cparasitic c=0.5f
 .ends
