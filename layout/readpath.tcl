@@ -60,22 +60,22 @@ proc sense_amplifier {prefix out outb} {
     set os ${prefix}_os
     return [list \
         ${prefix}_xiso0 p sa.xiso0 dl sae $x \
-        ${prefix}_xiso1 p sa.xiso1 dlb sae $xb \
         ${prefix}_xp0 p sa.xp0 $x $xb vdd \
         ${prefix}_xp1 p sa.xp1 $xb $x vdd \
+        ${prefix}_xiso1 p sa.xiso1 dlb sae $xb \
         ${prefix}_xsaep p sa.xsaep $saeb sae vdd \
         ${prefix}_xhead p sa.xhead $os $saeb vdd \
-        ${prefix}_xop0 p sa.xop0 $out $xb $os \
         ${prefix}_xop1 p sa.xop1 $outb $x $os \
+        ${prefix}_xop0 p sa.xop0 $out $xb $os \
         ${prefix}_xn0 n sa.xn0 $x $xb $tail \
-        ${prefix}_xn1 n sa.xn1 $xb $x $tail \
         ${prefix}_xtail n sa.xtail $tail sae vss \
+        ${prefix}_xn1 n sa.xn1 $xb $x $tail \
         ${prefix}_xsaen n sa.xsaen $saeb sae vss \
-        ${prefix}_xon0 n sa.xon0 $out $xb vss \
-        ${prefix}_xon0s n sa.xon0s $out $saeb vss \
-        ${prefix}_xon1 n sa.xon1 $outb $x vss \
+        ${prefix}_xjos n sa.xjos $os vss vss \
         ${prefix}_xon1s n sa.xon1s $outb $saeb vss \
-        ${prefix}_xjos n sa.xjos $os vss vss]
+        ${prefix}_xon1 n sa.xon1 $outb $x vss \
+        ${prefix}_xon0 n sa.xon0 $out $xb vss \
+        ${prefix}_xon0s n sa.xon0s $out $saeb vss]
 }
 
 proc dice_half {side true false node next previous other} {
@@ -91,21 +91,22 @@ proc dice_half {side true false node next previous other} {
         xdice_xn_$next n dice.xn $next $other vss]
 }
 
+# Each clamp stands across the channel from the stack node that it holds.
 proc c_element {prefix stage a b oeb y} {
     foreach node {pe pa ne na} {
         set $node ${prefix}_$node
     }
     return [list \
         ${prefix}_xpe p $stage.xpe $pe $oeb vdd \
-        ${prefix}_xpa p $stage.xpa $pa $a $pe \
-        ${prefix}_xpb p $stage.xpb $y $b $pa \
         ${prefix}_xjne p clamp $ne vdd vdd \
+        ${prefix}_xpa p $stage.xpa $pa $a $pe \
         ${prefix}_xjna p clamp $na vdd vdd \
+        ${prefix}_xpb p $stage.xpb $y $b $pa \
         ${prefix}_xne n $stage.xne $ne oe vss \
-        ${prefix}_xna n $stage.xna $na $a $ne \
-        ${prefix}_xnb n $stage.xnb $y $b $na \
         ${prefix}_xjpe n clamp $pe vss vss \
-        ${prefix}_xjpa n clamp $pa vss vss]
+        ${prefix}_xna n $stage.xna $na $a $ne \
+        ${prefix}_xjpa n clamp $pa vss vss \
+        ${prefix}_xnb n $stage.xnb $y $b $na]
 }
 
 proc oe_inverter {name out} {
@@ -114,10 +115,19 @@ proc oe_inverter {name out} {
 
 proc keeper {prefix node} {
     return [list \
-        ${prefix}0p p keep.p0 ${node}k $node vdd \
         ${prefix}1p p keep.p1 $node ${node}k vdd \
-        ${prefix}0n n keep.n0 ${node}k $node vss \
-        ${prefix}1n n keep.n1 $node ${node}k vss]
+        ${prefix}0p p keep.p0 ${node}k $node vdd \
+        ${prefix}1n n keep.n1 $node ${node}k vss \
+        ${prefix}0n n keep.n0 ${node}k $node vss]
+}
+
+# right-hand blocks face the Q driver
+proc mirror {devices} {
+    set mirrored {}
+    for {set index [expr {[llength $devices] - 6}]} {$index >= 0} {incr index -6} {
+        lappend mirrored {*}[lrange $devices $index [expr {$index + 5}]]
+    }
+    return $mirrored
 }
 
 # sections from left to right
@@ -126,9 +136,9 @@ set sections [list \
     dicea [dice_half a at af n0 n1 n3 n2] \
     c1a [concat [oe_inverter xoea oeba] [c_element xc1a c1 n0 n2 oeba c1a] [keeper xka c1a]] \
     c2 [concat [oe_inverter xoeq oebq] [c_element xc2 c2 c1a c1b oebq q]] \
-    c1b [concat [keeper xkb c1b] [c_element xc1b c1 n2 n0 oebb c1b] [oe_inverter xoeb oebb]] \
-    diceb [dice_half b bt bf n2 n3 n1 n0] \
-    sab [sense_amplifier xsab bt bf]]
+    c1b [mirror [concat [oe_inverter xoeb oebb] [c_element xc1b c1 n2 n0 oebb c1b] [keeper xkb c1b]]] \
+    diceb [mirror [dice_half b bt bf n2 n3 n1 n0]] \
+    sab [mirror [sense_amplifier xsab bt bf]]]
 
 set ports {dl dlb sae oe q vdd vss}
 set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
@@ -194,7 +204,7 @@ proc shift {name dx dy} {
 # a narrow device on its contact heads and not on its gate, so the contact
 # label sets the row edge. Gates face the shared gate channel between the
 # rows, and an NMOS moves right until its gate column clears every PMOS gate
-# column of another net.
+# column, or meets one of its own net exactly.
 proc place_device {name kind key drain gate source x} {
     global size pins columns extent
     lassign $size($key) w l ng
@@ -241,7 +251,8 @@ proc place_device {name kind key drain gate source x} {
             set blocked 0
             if {$kind eq "n"} {
                 foreach {cx cnet} $columns {
-                    if {$cnet ne $gate && abs($cx - $gx) < 0.45} {
+                    set gap [expr {abs($cx - $gx)}]
+                    if {$gap < 0.45 && ($cnet ne $gate || $gap > 0.01)} {
                         set blocked 1
                     }
                 }
