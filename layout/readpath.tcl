@@ -47,9 +47,9 @@ array set size {
 # placement and routing pitches in um
 set device_gap 0.4
 set section_gap 0.6
-set track_pitch 0.9
+set track_pitch 0.7
 set riser_pitch 0.5
-set channel_margin 0.6
+set channel_margin 0.4
 
 # block netlists: device, kind, size, drain, gate, source
 proc sense_amplifier {prefix out outb} {
@@ -464,7 +464,9 @@ foreach pin $pins {
         draw m1 [expr {$px - 0.13}] [expr {$py - $sense * 0.15}] [expr {$px + 0.13}] [expr {$py + $sense * 0.4}]
         draw via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
     }
-    draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * 0.15}]
+    # a short stub runs on past its track for the minimum second-metal area
+    set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
+    draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * $overrun}]
     draw via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
 }
 dict for {net rx} $riser {
@@ -504,6 +506,7 @@ foreach net [concat $ports $named] {
 # output
 select top cell
 lassign [box values] bx1 by1 bx2 by2
+puts "tracks [dict get $count psd] [dict get $count gate] [dict get $count nsd]"
 puts "readpath [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um"
 cd $out
 writeall force
