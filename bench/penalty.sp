@@ -1,6 +1,13 @@
 Hardening penalty of the read path against a plain latch
 .param cq=20f
 
+* column and reference path, which the read path's own configuration does not list
+.include $ROOT/spice/bitcell.sp
+.include $ROOT/spice/precharge.sp
+.include $ROOT/spice/colmux.sp
+.include $ROOT/spice/sa.sp
+.include $ROOT/spice/refpath.sp
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
