@@ -42,6 +42,35 @@ if {$pairfile ne ""} {
     close $channel
 }
 
+# extracted netlist
+# Under signoff every node must also be a source or drain in the extracted
+# netlist of the cell, so that the figures belong to the circuit simulated.
+if {[info exists env(SIGNOFF_NETLIST)]} {
+    if {[catch {open $env(SIGNOFF_NETLIST)} channel]} {
+        fail "can't read the netlist $env(SIGNOFF_NETLIST)"
+    }
+    set inside 0
+    set terminals {}
+    foreach line [split [read $channel] \n] {
+        set words [split [string tolower [string trim $line]]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match {[xm]*} [lindex $words 0]] && [llength $words] > 4} {
+            lappend terminals [lindex $words 1] [lindex $words 3]
+        }
+    }
+    close $channel
+    foreach {name first second} $pairs {
+        foreach node [list $first $second] {
+            if {[string tolower $node] ni $terminals} {
+                fail "the node $node is no source or drain of $cell in $env(SIGNOFF_NETLIST)"
+            }
+        }
+    }
+}
+
 # layout
 if {![file readable $layout]} {
     fail "can't read the layout $layout"
