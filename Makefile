@@ -38,6 +38,11 @@ build/layout/readpath.mag: layout/readpath.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readpath.tcl < /dev/null > build/layout/readpath.log 2>&1
 	@test -f $@ || { tail -n 5 build/layout/readpath.log; exit 1; }
 
+layout-png: doc/readpath_layout.png
+
+doc/readpath_layout.png: build/layout/readpath.mag layout/png.py
+	$(PYTHON_EXE) layout/png.py build/layout/readpath.gds $@
+
 readback: build
 	signoff sim signoff/vouchram.toml readback --corner tt_1p20V_27C
 
