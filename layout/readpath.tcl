@@ -476,11 +476,13 @@ dict for {net rx} $riser {
             set ty [track_y $channel $net]
             lappend ys $ty
             draw via3 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
+            draw m4 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
+            draw via4 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
         }
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.8)}]
-    draw m4 [expr {$rx - 0.1}] $y1 [expr {$rx + 0.1}] $y2
+    draw m5 [expr {$rx - 0.1}] $y1 [expr {$rx + 0.1}] $y2
 }
 
 # well
