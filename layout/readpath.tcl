@@ -403,8 +403,8 @@ foreach channel $channels {
 }
 
 # channel heights
-# The PMOS row stands on y = 0 with its channel above it, and the NMOS row
-# is moved down below the gate channel.
+# The PMOS row stands on y = 0 with its source and drain tracks over it, and
+# the NMOS row is moved down below the gate channel.
 set high 0.0
 set low 0.0
 foreach pin $pins {
@@ -417,12 +417,12 @@ foreach pin $pins {
         }
     }
 }
-set base(psd) [grid [expr {[dict get $extent p] + $channel_margin}]]
+set base(psd) 0.35
 set stride(psd) $track_pitch
 set base(gate) [grid [expr {$high - $channel_margin}]]
 set stride(gate) [expr {-$track_pitch}]
 set row [grid [expr {$base(gate) - ([dict get $count gate] - 1) * $track_pitch - $channel_margin - $low}]]
-set base(nsd) [grid [expr {$row + [dict get $extent n] - $channel_margin}]]
+set base(nsd) [grid [expr {$row - 0.35}]]
 set stride(nsd) [expr {-$track_pitch}]
 foreach name $lower {
     shift $name 0 $row
@@ -456,17 +456,29 @@ foreach channel $channels {
 foreach pin $pins {
     lassign $pin net channel px py
     set ty [track_y $channel $net]
-    set sense [expr {$ty > $py ? 1 : -1}]
     if {$channel eq "gate"} {
+        set sense [expr {$ty > $py ? 1 : -1}]
         draw m1 [expr {$px - 0.215}] $py [expr {$px + 0.215}] [expr {$py + $sense * 0.3}]
+
+        # a short stub runs on past its track for the minimum second-metal area
+        set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
+        draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * $overrun}]
     } else {
-        # extra first metal for the minimum area of a narrow contact head
-        draw m1 [expr {$px - 0.13}] [expr {$py - $sense * 0.15}] [expr {$px + 0.13}] [expr {$py + $sense * 0.4}]
+        # Source and drain stubs run along their stripe to a track over the
+        # row, and grow away from the gate contacts to reach the minimum
+        # second-metal area.
+        set outward [expr {$channel eq "psd" ? 1 : -1}]
+        draw m1 [expr {$px - 0.13}] [expr {$py - $outward * 0.15}] [expr {$px + 0.13}] [expr {$py + $outward * 0.4}]
         draw via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
+        set y1 [expr {min($py, $ty) - 0.15}]
+        set y2 [expr {max($py, $ty) + 0.15}]
+        if {$outward > 0} {
+            set y2 [expr {max($y2, $y1 + 0.75)}]
+        } else {
+            set y1 [expr {min($y1, $y2 - 0.75)}]
+        }
+        draw m2 [expr {$px - 0.1}] $y1 [expr {$px + 0.1}] $y2
     }
-    # a short stub runs on past its track for the minimum second-metal area
-    set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
-    draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * $overrun}]
     draw via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
 }
 dict for {net rx} $riser {
