@@ -206,7 +206,7 @@ proc shift {name dx dy} {
 # rows, and an NMOS moves right until its gate column clears every PMOS gate
 # column, or meets one of its own net exactly.
 proc place_device {name kind key drain gate source x} {
-    global size pins columns extent
+    global size pins columns extent ties
     lassign $size($key) w l ng
     set finger [expr {double($w) / $ng}]
     # Source and drain stripes get no second metal of their own, to keep
@@ -274,6 +274,11 @@ proc place_device {name kind key drain gate source x} {
         set net [expr {$k % 2 ? $source : $drain}]
         lappend pins [list $net $sd [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]]]
     }
+    if {$gate eq $source && $ng == 1} {
+        # a clamp ties its gate to its own source on second metal
+        lappend ties $kind [grid [expr {$oy + $yg}]] $clear [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
+        return [expr {$ox + $xd + $ng * $pitch + 0.15}]
+    }
     lappend pins [list $gate gate $clear [grid [expr {$oy + $yg}]]]
     if {$kind eq "p"} {
         lappend columns $clear $gate
@@ -302,6 +307,7 @@ proc draw_tap {kind x y} {
 
 # rows
 set pins {}
+set ties {}
 set columns {}
 set extent {p 0.8 n -0.8}
 set taps {}
@@ -436,6 +442,15 @@ foreach pin $pins {
     lappend moved [list $net $channel $px $py]
 }
 set pins $moved
+set moved {}
+foreach {kind gy gx sx sy} $ties {
+    if {$kind eq "n"} {
+        set gy [grid [expr {$gy + $row}]]
+        set sy [grid [expr {$sy + $row}]]
+    }
+    lappend moved $kind $gy $gx $sx $sy
+}
+set ties $moved
 foreach {kind tx} $taps {
     draw_tap $kind $tx [expr {$kind eq "p" ? 0.0 : $row}]
 }
@@ -446,6 +461,10 @@ proc track_y {channel net} {
 }
 
 # wires
+foreach {kind gy gx sx sy} $ties {
+    draw m2 [expr {min($gx, $sx) - 0.1}] [expr {$gy - 0.145}] [expr {max($gx, $sx) + 0.1}] [expr {$gy + 0.145}]
+    draw m2 [expr {$sx - 0.1}] [expr {min($gy, $sy) - 0.145}] [expr {$sx + 0.1}] [expr {max($gy, $sy) + 0.145}]
+}
 foreach channel $channels {
     dict for {net span} [dict get $track $channel] {
         lassign $span index lo hi
