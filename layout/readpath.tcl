@@ -272,7 +272,7 @@ proc place_device {name kind key drain gate source x} {
     set reach [expr {max(0.0, $half - 0.22) * ($kind eq "p" ? 1 : -1)}]
     for {set k 0} {$k <= $ng} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
-        lappend pins [list $net $sd [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]]]
+        lappend pins [list $net $sd [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$finger < 0.6}]]
     }
     if {$gate eq $source && $ng == 1} {
         # a clamp ties its gate to its own source on second metal
@@ -435,11 +435,11 @@ foreach name $lower {
 }
 set moved {}
 foreach pin $pins {
-    lassign $pin net channel px py
+    lassign $pin net channel px py narrow
     if {$channel eq "nsd" || ($channel eq "gate" && $py >= 0.1)} {
         set py [grid [expr {$py + $row}]]
     }
-    lappend moved [list $net $channel $px $py]
+    lappend moved [list $net $channel $px $py $narrow]
 }
 set pins $moved
 set moved {}
@@ -473,7 +473,7 @@ foreach channel $channels {
     }
 }
 foreach pin $pins {
-    lassign $pin net channel px py
+    lassign $pin net channel px py narrow
     set ty [track_y $channel $net]
     if {$channel eq "gate"} {
         set sense [expr {$ty > $py ? 1 : -1}]
@@ -487,7 +487,10 @@ foreach pin $pins {
         # row, and grow away from the gate contacts to reach the minimum
         # second-metal area.
         set outward [expr {$channel eq "psd" ? 1 : -1}]
-        draw m1 [expr {$px - 0.13}] [expr {$py - $outward * 0.15}] [expr {$px + 0.13}] [expr {$py + $outward * 0.4}]
+        if {$narrow eq "1"} {
+            # extra first metal for the minimum area of a narrow contact head
+            draw m1 [expr {$px - 0.13}] [expr {$py - $outward * 0.15}] [expr {$px + 0.13}] [expr {$py + $outward * 0.4}]
+        }
         draw via1 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$py + 0.1}]
         set y1 [expr {min($py, $ty) - 0.15}]
         set y2 [expr {max($py, $ty) + 0.15}]
