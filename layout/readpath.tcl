@@ -477,8 +477,6 @@ foreach pin $pins {
     set ty [track_y $channel $net]
     if {$channel eq "gate"} {
         set sense [expr {$ty > $py ? 1 : -1}]
-        draw m1 [expr {$px - 0.215}] $py [expr {$px + 0.215}] [expr {$py + $sense * 0.3}]
-
         # a short stub runs on past its track for the minimum second-metal area
         set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
         draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * $overrun}]
