@@ -12,6 +12,15 @@ set pairs {
 }
 set diffusions {ndiff pdiff ndiffc pdiffc}
 
+# layers that a trace may start from, for each label layer
+set start {
+    metal1 {metal1 pc ndc pdc nsc psc via1}
+    metal2 {metal2 via1 via2}
+    metal3 {metal3 via2 via3}
+    metal4 {metal4 via3 via4}
+    metal5 {metal5 via4 via5}
+}
+
 set work [file join [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "/tmp"}] spacing_[pid]]
 
 proc fail {message} {
@@ -110,7 +119,7 @@ set lambda [expr {[lindex [box values] 2] / 100.0}]
 
 # diffusion of each net
 proc diffusion {net} {
-    global work diffusions lambda
+    global work diffusions lambda start
     # findlabel leaves the box where it was when the label is missing
     select top cell
     lassign [box values] x1 y1
@@ -120,8 +129,21 @@ proc diffusion {net} {
     if {[catch {findlabel $net}] || [box values] eq $before} {
         fail "no net $net in the layout"
     }
+    # the net is traced from the label's own layer, which a well or a
+    # diffusion under the label would otherwise take over
     select clear
-    select net
+    select area labels
+    set layers [setlabel layer]
+    set texts [setlabel text]
+    set layer [lindex $layers [lsearch -exact $texts $net]]
+    if {$layer eq ""} {
+        fail "no net $net in the layout"
+    }
+    if {![dict exists $start $layer]} {
+        fail "the label of $net is on $layer, which is no metal"
+    }
+    select clear
+    select net [join [dict get $start $layer] ,]
     set saved [file join $work net_$net]
     select save $saved
     set channel [open $saved.mag]

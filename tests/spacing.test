@@ -110,6 +110,17 @@ test spacing-1.4 {a gate separates the drain of a device from its own source} -b
     list $status [near [dict get $figures pair_own_um] 0.13]
 } -result {0 1}
 
+test spacing-1.5 {a label over the diffusion of another net keeps to its own metal} -body {
+    # the first drain reaches over the source of the second device on first
+    # metal, and its label sits right above that source
+    set first [device 0 0 s1 a]
+    dict lappend first metal1 "112 116 144 790" "112 760 600 790"
+    dict set first labels [list "34 100 s1" "590 775 a"]
+    set crossing [write_layout crossing [list $first [device 462 600 b s2]]]
+    lassign [spacing $crossing crossing [write_pairs crossing.txt {{drains a b}}]] status figures
+    list $status [near [dict get $figures pair_drains_um] 2.5]
+} -result {0 1}
+
 # inputs that must fail
 
 test spacing-2.1 {a missing cell fails} -body {
