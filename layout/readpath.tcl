@@ -206,7 +206,7 @@ proc shift {name dx dy} {
 # rows, and an NMOS moves right until its gate column clears every PMOS gate
 # column, or meets one of its own net exactly.
 proc place_device {name kind key drain gate source x} {
-    global size pins columns extent ties
+    global size pins columns ptop ties
     lassign $size($key) w l ng
     set finger [expr {double($w) / $ng}]
     # Source and drain stripes get no second metal of their own, to keep
@@ -274,6 +274,9 @@ proc place_device {name kind key drain gate source x} {
         set net [expr {$k % 2 ? $source : $drain}]
         lappend pins [list $net $sd [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$finger < 0.6}]]
     }
+    if {$kind eq "p"} {
+        set ptop [expr {max($ptop, 2 * $half)}]
+    }
     if {$gate eq $source && $ng == 1} {
         # a clamp ties its gate to its own source on second metal
         lappend ties $kind [grid [expr {$oy + $yg}]] $clear [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
@@ -282,9 +285,6 @@ proc place_device {name kind key drain gate source x} {
     lappend pins [list $gate gate $clear [grid [expr {$oy + $yg}]]]
     if {$kind eq "p"} {
         lappend columns $clear $gate
-        dict set extent p [expr {max([dict get $extent p], 2 * $half)}]
-    } else {
-        dict set extent n [expr {min([dict get $extent n], -2 * $half)}]
     }
     return [expr {$ox + $xd + $ng * $pitch + 0.15}]
 }
@@ -309,7 +309,7 @@ proc draw_tap {kind x y} {
 set pins {}
 set ties {}
 set columns {}
-set extent {p 0.8 n -0.8}
+set ptop 0.8
 set taps {}
 set lower {}
 set x 0.0
@@ -339,7 +339,7 @@ lappend pins [list vdd psd [expr {$x + 0.15}] 0.4] [list vss nsd [expr {$x + 0.1
 set right [expr {$x + 0.3}]
 
 # risers
-# A net that reaches more than one channel climbs on its own Metal4 column,
+# A net that reaches more than one channel climbs on its own Metal5 column,
 # placed on the free slot nearest the middle of its pins. Risers keep three
 # slots apart, because they run in parallel over the whole height.
 set channels {psd gate nsd}
@@ -518,7 +518,7 @@ dict for {net rx} $riser {
 }
 
 # well
-draw nwell -0.6 -0.4 [expr {$right + 0.6}] [expr {[dict get $extent p] + 0.4}]
+draw nwell -0.6 -0.4 [expr {$right + 0.6}] [expr {$ptop + 0.4}]
 
 # labels and ports
 set index 0
@@ -540,9 +540,9 @@ foreach net [concat $ports $named] {
 # output
 select top cell
 lassign [box values] bx1 by1 bx2 by2
-puts "tracks [dict get $count psd] [dict get $count gate] [dict get $count nsd]"
 puts "readpath [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um"
 cd $out
+cellname delete (UNNAMED)
 writeall force
 gds write readpath.gds
 quit -noprompt
