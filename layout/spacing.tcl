@@ -30,93 +30,6 @@ proc fail {message} {
     exit 1
 }
 
-set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
-if {[llength $arguments] < 2 || [llength $arguments] > 3} {
-    fail "usage: spacing.tcl LAYOUT CELL \[PAIRS\]"
-}
-lassign $arguments layout cell pairfile
-if {$pairfile ne ""} {
-    if {[catch {open $pairfile} channel]} {
-        fail "can't read the pair list $pairfile"
-    }
-    set pairs {}
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 3} {
-            close $channel
-            fail "a pair needs a name and two nodes: $line"
-        }
-        lappend pairs {*}$line
-    }
-    close $channel
-}
-
-# extracted netlist
-# Under signoff every node must also be a source or drain in the extracted
-# netlist of the cell, so that the figures belong to the circuit simulated.
-if {[info exists env(SIGNOFF_NETLIST)]} {
-    if {[catch {open $env(SIGNOFF_NETLIST)} channel]} {
-        fail "can't read the netlist $env(SIGNOFF_NETLIST)"
-    }
-    set inside 0
-    set terminals {}
-    foreach line [split [read $channel] \n] {
-        set words [split [string tolower [string trim $line]]]
-        if {[lindex $words 0] eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
-        } elseif {[lindex $words 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match {[xm]*} [lindex $words 0]] && [llength $words] > 4} {
-            lappend terminals [lindex $words 1] [lindex $words 3]
-        }
-    }
-    close $channel
-    foreach {name first second} $pairs {
-        foreach node [list $first $second] {
-            if {[string tolower $node] ni $terminals} {
-                fail "the node $node is no source or drain of $cell in $env(SIGNOFF_NETLIST)"
-            }
-        }
-    }
-}
-
-# layout
-if {![file readable $layout]} {
-    fail "can't read the layout $layout"
-}
-file mkdir $work
-if {[file extension $layout] eq ".gds"} {
-    if {[catch {gds read $layout} message]} {
-        fail "can't read the GDS $layout: $message"
-    }
-    if {$cell ni [cellname list allcells]} {
-        fail "no cell $cell in $layout"
-    }
-} else {
-    if {[file tail $layout] ne "$cell.mag"} {
-        fail "the layout $layout does not hold the cell $cell"
-    }
-    path search [concat [file dirname [file normalize $layout]] [path search]]
-    if {[catch {load $cell} message]} {
-        fail "can't read the layout $layout: $message"
-    }
-}
-load $cell
-select top cell
-lassign [box values] x1 y1 x2 y2
-if {$x1 == $x2 || $y1 == $y2} {
-    fail "the cell $cell in $layout is empty"
-}
-
-# Measures go through the flattened copy, so that a net selection holds every
-# piece of diffusion below the device cells in one coordinate system.
-flatten spacing_flat
-load spacing_flat
-units lambda
-box 0 0 100 100
-units microns
-set lambda [expr {[lindex [box values] 2] / 100.0}]
-
 # diffusion of each net
 proc diffusion {net} {
     global work diffusions lambda start
@@ -183,15 +96,115 @@ proc distance {first second} {
     return $least
 }
 
-# pairs
-set minimum {}
-foreach {name first second} $pairs {
-    set d [distance [diffusion $first] [diffusion $second]]
-    puts [format "pair_%s_um = %.3f" $name $d]
-    if {$minimum eq {} || $d < $minimum} {
-        set minimum $d
+# Any error that escapes is a failed check, because Magic would otherwise
+# end a script that stops on an error with a clean exit status.
+if {[catch {
+    set arguments [lrange $argv [expr {[lsearch -exact $argv [info script]] + 1}] end]
+    if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+        fail "usage: spacing.tcl LAYOUT CELL \[PAIRS\]"
     }
+    lassign $arguments layout cell pairfile
+    if {$pairfile ne ""} {
+        if {[catch {open $pairfile} channel]} {
+            fail "can't read the pair list $pairfile"
+        }
+        set pairs {}
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] eq ""} continue
+            if {[catch {llength $line} count] || $count != 3} {
+                close $channel
+                fail "a pair needs a name and two nodes: $line"
+            }
+            lappend pairs {*}$line
+        }
+        close $channel
+    }
+    if {![llength $pairs]} {
+        fail "the pair list $pairfile holds no pair"
+    }
+
+    # extracted netlist
+    # Under signoff every node must also be a source or drain in the extracted
+    # netlist of the cell, so that the figures belong to the circuit simulated.
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        if {[catch {open $env(SIGNOFF_NETLIST)} channel]} {
+            fail "can't read the netlist $env(SIGNOFF_NETLIST)"
+        }
+        set inside 0
+        set terminals {}
+        foreach line [split [read $channel] \n] {
+            set words [split [string tolower [string trim $line]]]
+            if {[lindex $words 0] eq ".subckt"} {
+                set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            } elseif {[lindex $words 0] eq ".ends"} {
+                set inside 0
+            } elseif {$inside && [string match {[xm]*} [lindex $words 0]] && [llength $words] > 4} {
+                lappend terminals [lindex $words 1] [lindex $words 3]
+            }
+        }
+        close $channel
+        foreach {name first second} $pairs {
+            foreach node [list $first $second] {
+                if {[string tolower $node] ni $terminals} {
+                    fail "the node $node is no source or drain of $cell in $env(SIGNOFF_NETLIST)"
+                }
+            }
+        }
+    }
+
+    # layout
+    if {![file readable $layout]} {
+        fail "can't read the layout $layout"
+    }
+    file mkdir $work
+    if {[file extension $layout] eq ".gds"} {
+        if {[catch {gds read $layout} message]} {
+            fail "can't read the GDS $layout: $message"
+        }
+        if {$cell ni [cellname list allcells]} {
+            fail "no cell $cell in $layout"
+        }
+    } else {
+        if {[file tail $layout] ne "$cell.mag"} {
+            fail "the layout $layout does not hold the cell $cell"
+        }
+        path search [concat [file dirname [file normalize $layout]] [path search]]
+        if {[catch {load $cell} message]} {
+            fail "can't read the layout $layout: $message"
+        }
+    }
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 == $x2 || $y1 == $y2} {
+        fail "the cell $cell in $layout is empty"
+    }
+
+    # Measures go through the flattened copy, so that a net selection holds every
+    # piece of diffusion below the device cells in one coordinate system.
+    flatten spacing_flat
+    load spacing_flat
+    units lambda
+    box 0 0 100 100
+    units microns
+    set lambda [expr {[lindex [box values] 2] / 100.0}]
+
+    # pairs
+    set figures {}
+    set minimum {}
+    foreach {name first second} $pairs {
+        set d [distance [diffusion $first] [diffusion $second]]
+        lappend figures pair_${name}_um $d
+        if {$minimum eq {} || $d < $minimum} {
+            set minimum $d
+        }
+    }
+    lappend figures min_pair_um $minimum
+} message]} {
+    fail "stopped: $message"
 }
 file delete -force $work
-puts [format "min_pair_um = %.3f" $minimum]
+foreach {name value} $figures {
+    puts [format "%s = %.3f" $name $value]
+}
 quit -noprompt

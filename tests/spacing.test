@@ -151,5 +151,15 @@ test spacing-2.5 {a pair with one node fails} -body {
     list $status [dict size $figures] $message
 } -result {1 0 {a pair needs a name and two nodes: drains a}}
 
+test spacing-2.6 {an empty pair list fails} -body {
+    lassign [spacing $layout twodevices [write_pairs empty.txt {}]] status figures message
+    list $status [dict size $figures] $message
+} -result {1 0 {the pair list */empty.txt holds no pair}} -match glob
+
+test spacing-2.7 {a garbled pair list fails} -body {
+    lassign [spacing $layout twodevices [write_pairs garbled.txt {"drains \{a b"}]] status figures message
+    list $status [dict size $figures] [string match {a pair needs a name and two nodes: drains*} $message]
+} -result {1 0 1}
+
 file delete -force $cases
 cleanupTests
