@@ -378,7 +378,18 @@ dict for {net list} $reach {
 }
 
 # tracks
-# Nets share a Metal3 track where their spans leave room, first fit from the left.
+# Nets share a Metal3 track where their spans leave room, first fit from the
+# left. Nets with a riser take the inner tracks first, and
+# nets without one, such as the supplies and the data lines, fill in after.
+proc free {intervals lo hi} {
+    foreach {a b} $intervals {
+        if {$lo < $b + 0.3 && $hi + 0.3 > $a} {
+            return 0
+        }
+    }
+    return 1
+}
+
 set track {}
 foreach channel $channels {
     set spans {}
@@ -389,23 +400,22 @@ foreach channel $channels {
         }
         set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]
-        lappend spans [list $net [grid $lo] [grid $hi]]
+        lappend spans [list $net [grid $lo] [grid $hi] [expr {![dict exists $riser $net]}]]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
+    set used {}
+    foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
         lassign $span net lo hi
         set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] + 0.3 > $lo} {
+        while {$index < [llength $used] && ![free [lindex $used $index] $lo $hi]} {
             incr index
         }
-        if {$index == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $index $hi
+        if {$index == [llength $used]} {
+            lappend used {}
         }
+        lset used $index [concat [lindex $used $index] [list $lo $hi]]
         dict set track $channel $net [list $index $lo $hi]
     }
-    dict set count $channel [llength $ends]
+    dict set count $channel [llength $used]
 }
 
 # channel heights
