@@ -379,8 +379,8 @@ dict for {net list} $reach {
 
 # tracks
 # Nets share a Metal3 track where their spans leave room, first fit from the
-# left. Nets with a riser take the inner tracks first, and
-# nets without one, such as the supplies and the data lines, fill in after.
+# left. Nets with a riser take the inner tracks first, and nets without one,
+# such as the supplies and the data lines, fill in after.
 proc free {intervals lo hi} {
     foreach {a b} $intervals {
         if {$lo < $b + 0.3 && $hi + 0.3 > $a} {
