@@ -222,7 +222,7 @@ proc place_device {name kind key drain gate source x} {
     }
     if {$finger < 1.0} {
         # gate contact clear of the contact heads of a narrow device
-        lappend options gate_to_polycont 0.45
+        lappend options gate_to_polycont 0.36
     }
     box [um $x] 0um [um $x] 0um
     magic::gencell $generator $name {*}$options
