@@ -79,7 +79,8 @@ SWEEP_NODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25
 JOBS ?= 4
 
 crossings: build
-	signoff sim -j $(JOBS) bench/crossings.toml penalty strike access --corner $(CROSSINGS) --out build/crossings
+	signoff sim -j $(JOBS) bench/crossings.toml penalty access --corner $(CROSSINGS) --out build/crossings
+	signoff sim -j $(JOBS) bench/crossings.toml strike --at qstrike=1e-13 --corner $(CROSSINGS) --out build/crossings_strike
 	signoff sim -j $(JOBS) bench/crossings.toml offset --samples 20 --corner $(CROSSINGS) --out build/crossings_offset
 
 mismatch: build

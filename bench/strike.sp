@@ -68,6 +68,7 @@ xread dl dlb sae oe q vdd vss readpath
 xcq q vss cparasitic c={cq}
 
 * strike sources, idle until altered, numbered in the order of the node list below
+* Inner nodes take the names of the extracted read path (x1/n becomes x1_n), which every row simulates.
 is0_1 xread.n0 0 exp(0 0 1n 50p 1n 250p)
 is1_1 xread.n0 0 exp(0 0 5n 50p 5n 250p)
 is0_2 xread.n1 0 exp(0 0 1n 50p 1n 250p)
@@ -76,10 +77,10 @@ is0_3 xread.n2 0 exp(0 0 1n 50p 1n 250p)
 is1_3 xread.n2 0 exp(0 0 5n 50p 5n 250p)
 is0_4 xread.n3 0 exp(0 0 1n 50p 1n 250p)
 is1_4 xread.n3 0 exp(0 0 5n 50p 5n 250p)
-is0_5 xread.xdice.atb 0 exp(0 0 1n 50p 1n 250p)
-is1_5 xread.xdice.atb 0 exp(0 0 5n 50p 5n 250p)
-is0_6 xread.xdice.btb 0 exp(0 0 1n 50p 1n 250p)
-is1_6 xread.xdice.btb 0 exp(0 0 5n 50p 5n 250p)
+is0_5 xread.xdice_atb 0 exp(0 0 1n 50p 1n 250p)
+is1_5 xread.xdice_atb 0 exp(0 0 5n 50p 5n 250p)
+is0_6 xread.xdice_btb 0 exp(0 0 1n 50p 1n 250p)
+is1_6 xread.xdice_btb 0 exp(0 0 5n 50p 5n 250p)
 is0_7 xread.at 0 exp(0 0 1n 50p 1n 250p)
 is1_7 xread.at 0 exp(0 0 5n 50p 5n 250p)
 is0_8 xread.af 0 exp(0 0 1n 50p 1n 250p)
@@ -102,30 +103,30 @@ is0_16 xread.oebb 0 exp(0 0 1n 50p 1n 250p)
 is1_16 xread.oebb 0 exp(0 0 5n 50p 5n 250p)
 is0_17 xread.oebq 0 exp(0 0 1n 50p 1n 250p)
 is1_17 xread.oebq 0 exp(0 0 5n 50p 5n 250p)
-is0_18 xread.xc1a.pe 0 exp(0 0 1n 50p 1n 250p)
-is1_18 xread.xc1a.pe 0 exp(0 0 5n 50p 5n 250p)
-is0_19 xread.xc1a.pa 0 exp(0 0 1n 50p 1n 250p)
-is1_19 xread.xc1a.pa 0 exp(0 0 5n 50p 5n 250p)
-is0_20 xread.xc1a.ne 0 exp(0 0 1n 50p 1n 250p)
-is1_20 xread.xc1a.ne 0 exp(0 0 5n 50p 5n 250p)
-is0_21 xread.xc1a.na 0 exp(0 0 1n 50p 1n 250p)
-is1_21 xread.xc1a.na 0 exp(0 0 5n 50p 5n 250p)
-is0_22 xread.xc1b.pe 0 exp(0 0 1n 50p 1n 250p)
-is1_22 xread.xc1b.pe 0 exp(0 0 5n 50p 5n 250p)
-is0_23 xread.xc1b.pa 0 exp(0 0 1n 50p 1n 250p)
-is1_23 xread.xc1b.pa 0 exp(0 0 5n 50p 5n 250p)
-is0_24 xread.xc1b.ne 0 exp(0 0 1n 50p 1n 250p)
-is1_24 xread.xc1b.ne 0 exp(0 0 5n 50p 5n 250p)
-is0_25 xread.xc1b.na 0 exp(0 0 1n 50p 1n 250p)
-is1_25 xread.xc1b.na 0 exp(0 0 5n 50p 5n 250p)
-is0_26 xread.xc2.pe 0 exp(0 0 1n 50p 1n 250p)
-is1_26 xread.xc2.pe 0 exp(0 0 5n 50p 5n 250p)
-is0_27 xread.xc2.pa 0 exp(0 0 1n 50p 1n 250p)
-is1_27 xread.xc2.pa 0 exp(0 0 5n 50p 5n 250p)
-is0_28 xread.xc2.ne 0 exp(0 0 1n 50p 1n 250p)
-is1_28 xread.xc2.ne 0 exp(0 0 5n 50p 5n 250p)
-is0_29 xread.xc2.na 0 exp(0 0 1n 50p 1n 250p)
-is1_29 xread.xc2.na 0 exp(0 0 5n 50p 5n 250p)
+is0_18 xread.xc1a_pe 0 exp(0 0 1n 50p 1n 250p)
+is1_18 xread.xc1a_pe 0 exp(0 0 5n 50p 5n 250p)
+is0_19 xread.xc1a_pa 0 exp(0 0 1n 50p 1n 250p)
+is1_19 xread.xc1a_pa 0 exp(0 0 5n 50p 5n 250p)
+is0_20 xread.xc1a_ne 0 exp(0 0 1n 50p 1n 250p)
+is1_20 xread.xc1a_ne 0 exp(0 0 5n 50p 5n 250p)
+is0_21 xread.xc1a_na 0 exp(0 0 1n 50p 1n 250p)
+is1_21 xread.xc1a_na 0 exp(0 0 5n 50p 5n 250p)
+is0_22 xread.xc1b_pe 0 exp(0 0 1n 50p 1n 250p)
+is1_22 xread.xc1b_pe 0 exp(0 0 5n 50p 5n 250p)
+is0_23 xread.xc1b_pa 0 exp(0 0 1n 50p 1n 250p)
+is1_23 xread.xc1b_pa 0 exp(0 0 5n 50p 5n 250p)
+is0_24 xread.xc1b_ne 0 exp(0 0 1n 50p 1n 250p)
+is1_24 xread.xc1b_ne 0 exp(0 0 5n 50p 5n 250p)
+is0_25 xread.xc1b_na 0 exp(0 0 1n 50p 1n 250p)
+is1_25 xread.xc1b_na 0 exp(0 0 5n 50p 5n 250p)
+is0_26 xread.xc2_pe 0 exp(0 0 1n 50p 1n 250p)
+is1_26 xread.xc2_pe 0 exp(0 0 5n 50p 5n 250p)
+is0_27 xread.xc2_pa 0 exp(0 0 1n 50p 1n 250p)
+is1_27 xread.xc2_pa 0 exp(0 0 5n 50p 5n 250p)
+is0_28 xread.xc2_ne 0 exp(0 0 1n 50p 1n 250p)
+is1_28 xread.xc2_ne 0 exp(0 0 5n 50p 5n 250p)
+is0_29 xread.xc2_na 0 exp(0 0 1n 50p 1n 250p)
+is1_29 xread.xc2_na 0 exp(0 0 5n 50p 5n 250p)
 
 * the read path starts holding a 0
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -154,7 +155,7 @@ is1_29 xread.xc2.na 0 exp(0 0 5n 50p 5n 250p)
 .csparam only={only}
 .csparam ipeak={qstrike/200p}
 
-.save v(clk) v(sae) v(q) v(xread.n0) v(xread.n1) v(xread.n2) v(xread.n3) v(xread.xdice.atb) v(xread.xdice.btb) v(xread.at) v(xread.af) v(xread.bt) v(xread.bf) v(xread.c1a) v(xread.c1ak) v(xread.c1b) v(xread.c1bk) v(xread.oeba) v(xread.oebb) v(xread.oebq) v(xread.xc1a.pe) v(xread.xc1a.pa) v(xread.xc1a.ne) v(xread.xc1a.na) v(xread.xc1b.pe) v(xread.xc1b.pa) v(xread.xc1b.ne) v(xread.xc1b.na) v(xread.xc2.pe) v(xread.xc2.pa) v(xread.xc2.ne) v(xread.xc2.na)
+.save v(clk) v(sae) v(q) v(xread.n0) v(xread.n1) v(xread.n2) v(xread.n3) v(xread.xdice_atb) v(xread.xdice_btb) v(xread.at) v(xread.af) v(xread.bt) v(xread.bf) v(xread.c1a) v(xread.c1ak) v(xread.c1b) v(xread.c1bk) v(xread.oeba) v(xread.oebb) v(xread.oebq) v(xread.xc1a_pe) v(xread.xc1a_pa) v(xread.xc1a_ne) v(xread.xc1a_na) v(xread.xc1b_pe) v(xread.xc1b_pa) v(xread.xc1b_ne) v(xread.xc1b_na) v(xread.xc2_pe) v(xread.xc2_pa) v(xread.xc2_ne) v(xread.xc2_na)
 
 .control
 * reference read without a strike
@@ -260,6 +261,7 @@ set ref_b = $&ref_b
 set hold0 = $&hold0
 set hold1 = $&hold1
 let index = 0
+let unreached = 0
 let upsets = 0
 let strikes = 0
 let worst_delay = 0
@@ -268,7 +270,7 @@ let worst_margin = supply
 let worst_commit = 0
 let worst_dip = 0
 
-foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb xread.at xread.af xread.bt xread.bf xread.c1a xread.c1ak xread.c1b xread.c1bk xread.oeba xread.oebb xread.oebq xread.xc1a.pe xread.xc1a.pa xread.xc1a.ne xread.xc1a.na xread.xc1b.pe xread.xc1b.pa xread.xc1b.ne xread.xc1b.na xread.xc2.pe xread.xc2.pa xread.xc2.ne xread.xc2.na
+foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb xread.at xread.af xread.bt xread.bf xread.c1a xread.c1ak xread.c1b xread.c1bk xread.oeba xread.oebb xread.oebq xread.xc1a_pe xread.xc1a_pa xread.xc1a_ne xread.xc1a_na xread.xc1b_pe xread.xc1b_pa xread.xc1b_ne xread.xc1b_na xread.xc2_pe xread.xc2_pa xread.xc2_ne xread.xc2_na
   setplot $reference
   let index = index + 1
   let times_a = ce_a
@@ -375,6 +377,12 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb
       let commit = commit2
     end
 
+    * a strike on a name outside the circuit drives a bare node far past any junction
+    meas tran peak max v($node) from=0 to=$due2
+    meas tran trough min v($node) from=0 to=$due2
+    let outside = (peak gt 4*supply) | (trough lt -3*supply)
+
+    set outside = $&outside
     set wrong_a = $&wrong_a
     set wrong_b = $&wrong_b
     let late = delay*1e12
@@ -385,6 +393,7 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice.atb xread.xdice.btb
     set dip = $&dip
     setplot $reference
     let upsets = upsets + $wrong_a + $wrong_b
+    let unreached = unreached + $outside
     let strikes = strikes + 2
     if $delay > worst_delay
       let worst_delay = $delay
@@ -417,7 +426,11 @@ let hold_strike_delay_ps = worst_hold_delay*1e12
 let q_margin_due_mv = worst_margin*1000
 let dice_commit_margin_ps = (width - worst_commit)*1e12
 let hold_q_disturbance_mv = worst_dip*1000
-echo "upsets = $&upsets"
+if unreached > 0
+  echo "error: $&unreached strike runs reached no node of the read path, so no figure is printed"
+else
+  echo "upsets = $&upsets"
+end
 echo "strikes = $&strikes"
 echo "strike_delay_ps = $&strike_delay_ps"
 echo "hold_strike_delay_ps = $&hold_strike_delay_ps"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work in three independent passes, each given only the specification and the plan: ordinary operation, limits and mode changes, and the budgets. Each pass worked concrete cases with figures read from the kit's models and the standard-cell Liberty. Nothing was simulated in the review. A second reading of the plan and the specification found three more cases, listed at the end of the table. Every case is covered by the bench or run named beside it, and the last column gives what the whole signoff run of the schematic (all five corners) in CI has shown so far.
+The plan was reviewed before design work in three independent passes, each given only the specification and the plan: ordinary operation, limits and mode changes, and the budgets. Each pass worked concrete cases with figures read from the kit's models and the standard-cell Liberty. Nothing was simulated in the review. A second reading of the plan and the specification found three more cases, listed at the end of the table. Every case is covered by the bench or run named beside it. The last column gives what the whole signoff run in CI showed, with the read path extracted from its layout (see the README for the run), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -91,3 +91,107 @@ The plan was reviewed before design work in three independent passes, each given
      - C2's inner stack nodes (both stack midpoints and both enable nodes) are in the strike list, and C2 is sized to hold Q through them within the penalty.
      - strike
      - no upset at tt, sf, ff or fs; at ss a hold strike on C2's pull-down stack node (na) upsets Q (listed in signoff/pending)
+
+Review of the first cut
+-----------------------
+
+The first cut was run and read again before the read path was drawn. The cases below were found by running it, each was fixed at its cause, and the fix was run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result
+   * - 14
+     - At ss the strike bench counted late but right reads as upsets. A hold strike drove a C-element stack node that floated between two off devices of one polarity to about -10 V, and the next read crossed VDD/2 about 150 ps late. The bench flagged Q at a fixed 0.56 ns after SAE.
+     - serious
+     - The bench now counts the specification's upset: a wrong crossing of Q, Q wrong at the time the read is due (4.0 ns after the rising edge that started it, with a 2.0 ns high time and the corner's own CLK-fall-to-SAE delay through the sequencer's clock gate and ctlbuf), or a stale word. Every inner stack node of every C-element gets a junction of the other polarity from an off 0.15 um device.
+     - strike prints upsets, strike_delay_ps, hold_strike_delay_ps and q_margin_due_mv
+     - no upset at 100 fC at any corner; a hold strike delays the next read by at most 30 ps at ss (schematic, signoff sim at 285595c)
+   * - 15
+     - Strikes during Q's transition were never tried, and one on an inner PMOS stack node of C2 pulled a rising Q back below VDD/2 at ss.
+     - serious
+     - Every DICE and C-element node (C1 and C2 outputs, inner stack nodes, keeper nodes and OE inverter outputs) is struck when Q passes 20%, 50% and 80% of its swing in the unstruck run of that corner. C2 is about twice the strength of the reference inverter, and its stack nodes are clamped. ``make strike-sweep`` sweeps every node through both reads at tt and ss.
+     - strike; make strike-sweep (doc/strike_sweep.rst)
+     - no upset at 100 fC at any corner in strike; the sweep results are in doc/strike_sweep.rst
+   * - 16
+     - Read energy was 2.57 pJ at tt, 2.1 times the limit.
+     - serious
+     - The DICE port enables were folded into the sense-amplifier outputs, which are NOR gates of the latch node and a local SAE inverter, so each port is one pull-up and one pull-down with no enable device. The isolation and tail devices were narrowed. The periphery was resized for its real loads, and the energy bench prints the split by block.
+     - energy, with the split by block
+     - 2.08 pJ at tt, still over the limit, with the read paths at 1.08 pJ (listed in signoff/pending; attempts in doc/failures.rst)
+   * - 17
+     - The penalty at ss was 196 ps on the schematic, leaving 4 ps for the layout.
+     - serious
+     - C1 and C2 were widened, their enable devices made three times the data devices, the DICE port pull-up made 6 um with a 2 um inverter ahead of it, and wide devices split into fingers. The reference keeps the sg13g2_einvn_2 widths and the DICE inverter sizes, and its port takes the DICE's port devices.
+     - penalty, at every corner; signoff/readpath.toml at tt, ss and ff extracted
+     - 126 ps at ss on the schematic with wire loads (signoff sim at 0ef899d); 169 ps at ss extracted
+   * - 18
+     - offset_sa_b came out at 7.3 mV and offset_sa_a at 11.5 mV from the same circuit.
+     - minor
+     - No circuit fault. With the two sense amplifiers swapped in the deck the larger sigma moved with the instance that comes first. The threshold draws themselves, read from ngspice for seeds 1 to 40, gave a pair sigma of 11.2 mV for the first-instanced amplifier and 7.4 mV for the second, against 9.1 mV and 8.8 mV for seeds 41 to 120. The difference comes from the draws of the fixed seeds. The bench is unchanged.
+     - offset at 50 samples with the default seeds and with ``--seed 1000`` and ``--seed 2000``
+     - 11.3 and 7.1 mV with the default seeds, 8.2 and 7.4 mV, and 9.1 and 7.2 mV with the other two draws (schematic, signoff sim at 62a893b)
+   * - 19
+     - The whole macro stopped with a time step too small at node clk at fast process, 1.08 V, 125 C.
+     - serious
+     - See the failure note on the clock node in doc/failures.rst.
+     - access at the crossing ff_1p08V_125C (make crossings)
+     - see doc/crossings.rst
+   * - 20
+     - Stage 1 was not gated by OE, although both stages must be.
+     - serious
+     - C1a and C1b are the OE-gated celem, with the enable devices at the rails, and each C-element has its own OE inverter so that no enable node is shared between C1a and C1b. The new nodes are in the strike list.
+     - strike, penalty and energy
+     - as cases 14, 15, 16 and 17
+
+Review of the changed read path
+-------------------------------
+
+Each change of topology was read by one reviewer, given the requirements, the plan and the changed part, before it was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result
+   * - 21
+     - OE gating made C1 a three-high stack about three times weaker, so the penalty at ss would rise to about 240 ps.
+     - serious
+     - Case 17. Taking the gating off C1 was not an option, since both stages must be gated.
+     - penalty
+     - as case 17
+   * - 22
+     - The first NOR output stage restored a struck high output with about 64 uA against the 0.27 mA peak of a 100 fC strike, so the DICE write would land after SAE fell.
+     - serious
+     - One 5 um header shared by both outputs, 2.5 um data devices and 1.5 um pull-downs.
+     - strike, sense-amplifier outputs struck from their 90% point in 50 ps steps over 300 ps
+     - no upset at any corner at 100 fC; dice_commit_margin_ps at least 330 ps (schematic, signoff sim at 285595c)
+   * - 23
+     - The offset and strike decks still named the old DICE SAE pin and the old stack nodes, so they would stop or strike nothing.
+     - serious
+     - Both decks were rewritten with the new nodes.
+     - offset, strike
+     - both run at every corner
+   * - 24
+     - The shared header node of the NOR outputs floats between off PMOS in hold.
+     - minor
+     - An off 0.15 um NMOS gives it a junction to ground.
+     - none beyond the circuit; the node is inside the sense amplifier and not in the specification's strike list
+     - not struck
+   * - 25
+     - A StrongARM sense amplifier, tried so that a write could never reach the outputs, had a latch NMOS pair of 0.13 um2 that would add 7 to 13 mV of offset, outputs held low by a 1 um device against the strike, and soft inner nodes.
+     - serious
+     - The pair was made 0.51 um2 and the outputs stronger. The offset bench then showed a built-in offset of -11.6 mV and 18.7 mV sigma, so the StrongARM latch was dropped for the isolated latch with NOR outputs (failure note in doc/failures.rst).
+     - offset
+     - 11.3 and 7.1 mV with the isolated latch

@@ -97,3 +97,30 @@ Strike times read from the wrong plot
 -------------------------------------
 
 The first strike bench printed empty strike times and failed to index its list of times. ngspice looks up ``$&name`` in the current plot, which after each ``tran`` is the new run, so every value taken from the unstruck run must be copied into a variable before the next ``tran``. A list of one time is a scalar that cannot be indexed, so every node class now has at least two strike times.
+
+Read energy over its limit
+--------------------------
+
+The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts, all from the energy bench at tt_1p20V_27C on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - read_pj
+     - Read paths
+     - Rest of the macro
+   * - first cut, with enabled DICE ports
+     - 2.57 pJ
+     - 1.16 pJ
+     - 1.41 pJ
+   * - read path redesigned (enables folded into the sense-amplifier outputs, OE-gated stage 1, penalty sizes), periphery of the first cut
+     - 2.34 pJ
+     - 1.07 pJ
+     - 1.26 pJ
+   * - periphery resized for its loads (ctlbuf, row decoder, data-line and bit-line precharge)
+     - 2.08 pJ
+     - 1.08 pJ
+     - 1.00 pJ
+
+Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. It stays in signoff/pending with its best figure.
