@@ -75,7 +75,7 @@ signoff: build
 
 # runs outside CI, recorded in doc/
 CROSSINGS := ss_1p08V_m40C,ff_1p08V_125C,ss_1p08V_125C_bcs,ff_1p32V_m40C_wcs
-SWEEP_NODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29
+SWEEP_NODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33
 JOBS ?= 4
 
 crossings: build

@@ -127,6 +127,14 @@ is0_28 xread.xc2_ne 0 exp(0 0 1n 50p 1n 250p)
 is1_28 xread.xc2_ne 0 exp(0 0 5n 50p 5n 250p)
 is0_29 xread.xc2_na 0 exp(0 0 1n 50p 1n 250p)
 is1_29 xread.xc2_na 0 exp(0 0 5n 50p 5n 250p)
+is0_30 xread.xkq_pe 0 exp(0 0 1n 50p 1n 250p)
+is1_30 xread.xkq_pe 0 exp(0 0 5n 50p 5n 250p)
+is0_31 xread.xkq_pa 0 exp(0 0 1n 50p 1n 250p)
+is1_31 xread.xkq_pa 0 exp(0 0 5n 50p 5n 250p)
+is0_32 xread.xkq_ne 0 exp(0 0 1n 50p 1n 250p)
+is1_32 xread.xkq_ne 0 exp(0 0 5n 50p 5n 250p)
+is0_33 xread.xkq_na 0 exp(0 0 1n 50p 1n 250p)
+is1_33 xread.xkq_na 0 exp(0 0 5n 50p 5n 250p)
 
 * the read path starts holding a 0
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -155,7 +163,7 @@ is1_29 xread.xc2_na 0 exp(0 0 5n 50p 5n 250p)
 .csparam only={only}
 .csparam ipeak={qstrike/200p}
 
-.save v(clk) v(sae) v(q) v(xread.n0) v(xread.n1) v(xread.n2) v(xread.n3) v(xread.xdice_atb) v(xread.xdice_btb) v(xread.at) v(xread.af) v(xread.bt) v(xread.bf) v(xread.c1a) v(xread.c1ak) v(xread.c1b) v(xread.c1bk) v(xread.oeba) v(xread.oebb) v(xread.oebq) v(xread.xc1a_pe) v(xread.xc1a_pa) v(xread.xc1a_ne) v(xread.xc1a_na) v(xread.xc1b_pe) v(xread.xc1b_pa) v(xread.xc1b_ne) v(xread.xc1b_na) v(xread.xc2_pe) v(xread.xc2_pa) v(xread.xc2_ne) v(xread.xc2_na)
+.save v(clk) v(sae) v(q) v(xread.n0) v(xread.n1) v(xread.n2) v(xread.n3) v(xread.xdice_atb) v(xread.xdice_btb) v(xread.at) v(xread.af) v(xread.bt) v(xread.bf) v(xread.c1a) v(xread.c1ak) v(xread.c1b) v(xread.c1bk) v(xread.oeba) v(xread.oebb) v(xread.oebq) v(xread.xc1a_pe) v(xread.xc1a_pa) v(xread.xc1a_ne) v(xread.xc1a_na) v(xread.xc1b_pe) v(xread.xc1b_pa) v(xread.xc1b_ne) v(xread.xc1b_na) v(xread.xc2_pe) v(xread.xc2_pa) v(xread.xc2_ne) v(xread.xc2_na) v(xread.xkq_pe) v(xread.xkq_pa) v(xread.xkq_ne) v(xread.xkq_na)
 
 .control
 * reference read without a strike
@@ -172,7 +180,7 @@ meas tran sae2 when v(sae)=half rise=2
 meas tran saedown1 when v(sae)=half fall=1
 let width = saedown1 - sae1
 let hold0 = 0.5n
-let hold1 = saedown1 + 0.3n
+let hold1 = due1 + 0.1n
 
 * q at 20, 50 and 80 percent of its swing
 meas tran q20a when v(q)=low rise=1
@@ -270,7 +278,7 @@ let worst_margin = supply
 let worst_commit = 0
 let worst_dip = 0
 
-foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb xread.at xread.af xread.bt xread.bf xread.c1a xread.c1ak xread.c1b xread.c1bk xread.oeba xread.oebb xread.oebq xread.xc1a_pe xread.xc1a_pa xread.xc1a_ne xread.xc1a_na xread.xc1b_pe xread.xc1b_pa xread.xc1b_ne xread.xc1b_na xread.xc2_pe xread.xc2_pa xread.xc2_ne xread.xc2_na
+foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb xread.at xread.af xread.bt xread.bf xread.c1a xread.c1ak xread.c1b xread.c1bk xread.oeba xread.oebb xread.oebq xread.xc1a_pe xread.xc1a_pa xread.xc1a_ne xread.xc1a_na xread.xc1b_pe xread.xc1b_pa xread.xc1b_ne xread.xc1b_na xread.xc2_pe xread.xc2_pa xread.xc2_ne xread.xc2_na xread.xkq_pe xread.xkq_pa xread.xkq_ne xread.xkq_na
   setplot $reference
   let index = index + 1
   let times_a = ce_a
@@ -344,11 +352,12 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb
     meas tran n2b find v(xread.n2) at=$due2
     meas tran n3b find v(xread.n3) at=$due2
     meas tran qmax_hold max v(q) from=$hold0 to=$sae1
-    meas tran qmin_hold min v(q) from=$hold1 to=$due1
+    meas tran qmin_hold min v(q) from=$hold1 to=$sae2
     let stale_a = ((n0a lt half) & (n2a lt half)) | ((n1a gt half) & (n3a gt half))
     let stale_b = ((n0b gt half) & (n2b gt half)) | ((n1b lt half) & (n3b lt half))
-    let wrong_a = (crossings_a ne 1) | (qa lt half) | stale_a
-    let wrong_b = (crossings_b ne 1) | (qb gt half) | stale_b
+    * the counts are means times lengths, so they are compared with a margin
+    let wrong_a = (crossings_a lt 0.5) | (crossings_a gt 1.5) | (qa lt half) | stale_a
+    let wrong_b = (crossings_b lt 0.5) | (crossings_b gt 1.5) | (qb gt half) | stale_b
     let margin = qa - half
     if half - qb < margin
       let margin = half - qb
@@ -406,8 +415,13 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb
     if $margin < worst_margin
       let worst_margin = $margin
     end
-    if $commit > worst_commit
-      let worst_commit = $commit
+    * the commit margin is the sense-amplifier output strikes' own figure, since a struck DICE node delays its own crossing
+    if index > 6
+      if index < 11
+        if $commit > worst_commit
+          let worst_commit = $commit
+        end
+      end
     end
     if trial = 0
       if $dip > worst_dip

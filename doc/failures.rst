@@ -124,3 +124,18 @@ The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts
      - 1.00 pJ
 
 Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. It stays in signoff/pending with its best figure.
+
+Crossing count that was never exactly one
+-----------------------------------------
+
+The strike bench counts the crossings of VDD/2 in each read as a mean over the run times its length. The product was 0.9999999 in some runs, and ``ne 1`` counted those reads as upsets although Q crossed once and the word was right (a hold strike on N3 at ss on the extracted read path, checked from its waveform). The count is now compared with 0.5 and 1.5. A second fault of the same run: the hold strike before the second read was placed 0.3 ns after SAE fell, which at ss lies 30 ps before the first read is due, so the strike was judged as part of the first read. It is now placed 0.1 ns after the first read is due.
+
+Strike names of the schematic on the extracted read path
+--------------------------------------------------------
+
+Once the read path was drawn, the strike bench still named inner nodes as the schematic does (``xread.xc1a.pe``). The extracted netlist is flat and names them ``xread.xc1a_pe``, so those current sources hung on bare nodes of their own and struck nothing while the run reported no upset. The bench now uses the extracted names, and it prints no figure when any struck node swings more than a few times the supply, which only a bare node does.
+
+Q stranded near VDD/2 by a strike on stage 1
+---------------------------------------------
+
+The sweep of strike time at ss on the schematic found a 100 fC strike on C1b, 13 ps after a falling Q passed 80% of its swing, that left C2 with its inputs apart. Q stopped at about 0.50 V with nothing driving it, and the recovering C1b gate coupled it up across VDD/2 and back, three crossings in all. A keeper fed from Q through an inverter was drawn first, but a review before simulation showed that its inverter lags Q, so it would have pulled Q back to its old level. Q now has a weak OE-gated C-element keeper fed from N1 and N3, which hold the new word before Q moves, so the keeper finishes the edge. It is gated by OE like C2, so Q stays undriven in reset.

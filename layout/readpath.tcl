@@ -41,6 +41,12 @@ array set size {
     c2.xne     {10.0 0.13 4}
     c2.xna     {3.4  0.13 2}
     c2.xnb     {3.4  0.13 2}
+    kq.xpe     {1.0  0.13 1}
+    kq.xpa     {1.0  0.13 1}
+    kq.xpb     {1.0  0.13 1}
+    kq.xne     {0.5  0.13 1}
+    kq.xna     {0.5  0.13 1}
+    kq.xnb     {0.5  0.13 1}
     clamp      {0.15 0.13 1}
 }
 
@@ -135,7 +141,7 @@ set sections [list \
     saa [sense_amplifier xsaa at af] \
     dicea [dice_half a at af n0 n1 n3 n2] \
     c1a [concat [oe_inverter xoea oeba] [c_element xc1a c1 n0 n2 oeba c1a] [keeper xka c1a]] \
-    c2 [concat [oe_inverter xoeq oebq] [c_element xc2 c2 c1a c1b oebq q]] \
+    c2 [concat [oe_inverter xoeq oebq] [c_element xc2 c2 c1a c1b oebq q] [c_element xkq kq n1 n3 oebq q]] \
     c1b [mirror [concat [oe_inverter xoeb oebb] [c_element xc1b c1 n2 n0 oebb c1b] [keeper xkb c1b]]] \
     diceb [mirror [dice_half b bt bf n2 n3 n1 n0]] \
     sab [mirror [sense_amplifier xsab bt bf]]]
@@ -143,7 +149,7 @@ set sections [list \
 set ports {dl dlb sae oe q vdd vss}
 set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
     xc1a_pe xc1a_pa xc1a_ne xc1a_na xc1b_pe xc1b_pa xc1b_ne xc1b_na
-    xc2_pe xc2_pa xc2_ne xc2_na}
+    xc2_pe xc2_pa xc2_ne xc2_na xkq_pe xkq_pa xkq_ne xkq_na}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
