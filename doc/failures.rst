@@ -72,3 +72,12 @@ Strike start before SAE at ff
 -----------------------------
 
 With gear integration at ff_1p32V_m40C the strike bench measured nothing, because the first sense-amplifier output had passed its 90% point on the data-line swing before SAE rose, and the measure looked for a rising crossing only after that. Each strike step now starts at the later of the output's last 90% crossing and the SAE rise, and ff gave no upset.
+
+Time step too small at node clk
+-------------------------------
+
+The access bench at ff, 1.08 V, 125 C stopped 6.1 ns in, at the first falling clock edge in reset, with "timestep too small", trouble with node clk, under the configuration's options (``klu method=gear``). The same deck stopped 6.2 ns in at tt_1p20V_27C. Node clk was not the cause. ngspice names the first node in its own order that fails the convergence test, so the name follows the netlist rather than the fault. When the clock driver was changed, the named node moved with it: to the gate node behind a kit resistor, and to the output and inner node of an sg13g2_buf_2 placed ahead of the sg13g2_inv_8. A driver of another size only moved the stop to another corner or deck.
+
+The cause was the array. The operating point left all 256 bit cells at their metastable point, with both storage nodes at 0.51 V, because no bench preset them. The first clock edges disturbed every cell alike, and at the stop the cells were resolving together, their storage nodes spread from 0.12 V to 0.84 V within one time step.
+
+The macro benches now preset every cell to hold 0 through ``bench/array_preset.sp``, which ``scripts/gen_array.tcl -preset`` writes, and the clock driver is unchanged. With the first-cut periphery, the access bench at ss_1p08V_125C then took 4,730 Newton iterations against 4,857 without the preset. With the resized periphery, the access bench completed at all five corners and at ff_1p08V_125C, with fewer accepted time points than the first cut had without the preset at each corner where both completed (933 against 971 at ss_1p08V_125C).
