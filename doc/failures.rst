@@ -80,4 +80,23 @@ The access bench at ff, 1.08 V, 125 C stopped 6.1 ns in, at the first falling cl
 
 The cause was the array. The operating point left all 256 bit cells at their metastable point, with both storage nodes at 0.51 V, because no bench preset them. The first clock edges disturbed every cell alike, and at the stop the cells were resolving together, their storage nodes spread from 0.12 V to 0.84 V within one time step.
 
-The macro benches now preset every cell to hold 0 through ``bench/array_preset.sp``, which ``scripts/gen_array.tcl -preset`` writes, and the clock driver is unchanged. With the first-cut periphery, the access bench at ss_1p08V_125C then took 4,730 Newton iterations against 4,857 without the preset. With the resized periphery, the access bench completed at all five corners and at ff_1p08V_125C, with fewer accepted time points than the first cut had without the preset at each corner where both completed (933 against 971 at ss_1p08V_125C).
+The macro benches now preset every cell to hold 0 through ``bench/array_preset.sp``, which ``scripts/gen_array.tcl -preset`` writes, and the clock driver is unchanged. With the resized periphery, the access bench completed at all five corners and at ff_1p08V_125C. With the first-cut periphery, the preset lowered the access bench's Newton iterations at every corner where the deck had completed without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iterations without the preset
+     - Iterations with the preset
+   * - ss_1p08V_125C
+     - 4,857
+     - 4,730
+   * - ff_1p32V_m40C
+     - 5,473
+     - 5,440
+   * - sf_1p08V_m40C
+     - 5,563
+     - 5,245
+   * - fs_1p32V_125C
+     - 5,417
+     - 5,111
