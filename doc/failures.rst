@@ -103,15 +103,6 @@ Read energy over its limit
 
 The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts, all from the energy bench at tt_1p20V_27C on the schematic:
 
-Time step too small at node clk
--------------------------------
-
-The access bench at ff, 1.08 V, 125 C stopped 6.1 ns in, at the first falling clock edge in reset, with "timestep too small", trouble with node clk, under the configuration's options (``klu method=gear``). The same deck stopped 6.2 ns in at tt_1p20V_27C. Node clk was not the cause. ngspice names the first node in its own order that fails the convergence test, so the name follows the netlist rather than the fault. When the clock driver was changed, the named node moved with it: to the gate node behind a kit resistor, and to the output and inner node of an sg13g2_buf_2 placed ahead of the sg13g2_inv_8. A driver of another size only moved the stop to another corner or deck.
-
-The cause was the array. The operating point left all 256 bit cells at their metastable point, with both storage nodes at 0.51 V, because no bench preset them. The first clock edges disturbed every cell alike, and at the stop the cells were resolving together, their storage nodes spread from 0.12 V to 0.84 V within one time step.
-
-The macro benches now preset every cell to hold 0 through ``bench/array_preset.sp``, which ``scripts/gen_array.tcl -preset`` writes, and the clock driver is unchanged. With the resized periphery, the access bench completed at all five corners and at ff_1p08V_125C. With the first-cut periphery, the preset lowered the access bench's Newton iterations at every corner where the deck had completed without it.
-
 .. list-table::
    :header-rows: 1
 
@@ -147,7 +138,19 @@ Once the read path was drawn, the strike bench still named inner nodes as the sc
 Q stranded near VDD/2 by a strike on stage 1
 ---------------------------------------------
 
-The sweep of strike time at ss on the schematic found a 100 fC strike on C1b, 13 ps after a falling Q passed 80% of its swing, that left C2 with its inputs apart. Q stopped at about 0.50 V with nothing driving it, and the recovering C1b gate coupled it up across VDD/2 and back, three crossings in all. A keeper fed from Q through an inverter was drawn first, but a review before simulation showed that its inverter lags Q, so it would have pulled Q back to its old level. Q now has a weak OE-gated C-element keeper fed from N1 and N3, which hold the new word before Q moves, so the keeper finishes the edge. It is gated by OE like C2, so Q stays undriven in reset.
+The sweep of strike time at ss on the schematic found a 100 fC strike on C1b, 13 ps after a falling Q passed 80% of its swing, that left C2 with its inputs apart. Q stopped at about 0.50 V with nothing driving it, and the recovering C1b gate coupled it up across VDD/2 and back, three crossings in all. A keeper fed from Q through an inverter was drawn first, but a review before simulation showed that its inverter lags Q, so it would have pulled Q back to its old level. Q now has a weak OE-gated C-element keeper fed from N1 and N3, which flip ahead of the midpoint of Q's edge, so the keeper finishes the edge. It is gated by OE like C2, so Q stays undriven in reset.
+
+Time step too small at node clk
+-------------------------------
+
+The access bench at ff, 1.08 V, 125 C stopped 6.1 ns in, at the first falling clock edge in reset, with "timestep too small", trouble with node clk, under the configuration's options (``klu method=gear``). The same deck stopped 6.2 ns in at tt_1p20V_27C. Node clk was not the cause. ngspice names the first node in its own order that fails the convergence test, so the name follows the netlist rather than the fault. When the clock driver was changed, the named node moved with it: to the gate node behind a kit resistor, and to the output and inner node of an sg13g2_buf_2 placed ahead of the sg13g2_inv_8. A driver of another size only moved the stop to another corner or deck.
+
+The cause was the array. The operating point left all 256 bit cells at their metastable point, with both storage nodes at 0.51 V, because no bench preset them. The first clock edges disturbed every cell alike, and at the stop the cells were resolving together, their storage nodes spread from 0.12 V to 0.84 V within one time step.
+
+The macro benches now preset every cell to hold 0 through ``bench/array_preset.sp``, which ``scripts/gen_array.tcl -preset`` writes, and the clock driver is unchanged. With the resized periphery, the access bench completed at all five corners and at ff_1p08V_125C. With the first-cut periphery, the preset lowered the access bench's Newton iterations at every corner where the deck had completed without it.
+
+.. list-table::
+   :header-rows: 1
 
    * - Corner
      - Iterations without the preset
