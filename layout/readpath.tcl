@@ -23,8 +23,8 @@ array set size {
     dice.xtp   {0.6  0.13 1}
     dice.xwp   {6.0  0.13 2}
     dice.xwn   {3.0  0.13 1}
-    oe.n       {0.3  0.13 1}
-    oe.p       {0.4  0.13 1}
+    oe.n       {2.0  0.13 1}
+    oe.p       {1.0  0.13 1}
     keep.n0    {0.15 0.13 1}
     keep.p0    {0.15 0.13 1}
     keep.n1    {0.15 0.5  1}

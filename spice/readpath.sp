@@ -7,12 +7,12 @@ xsab dl dlb sae bt bf vdd vss sa
 xdice at af bt bf n0 n1 n2 n3 vdd vss dice
 
 * oe inverters, one for each c-element so that one strike reaches one enable
-xoean oeba oe vss vss sg13_lv_nmos w=0.3u l=0.13u
-xoeap oeba oe vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xoebn oebb oe vss vss sg13_lv_nmos w=0.3u l=0.13u
-xoebp oebb oe vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-xoeqn oebq oe vss vss sg13_lv_nmos w=0.3u l=0.13u
-xoeqp oebq oe vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xoean oeba oe vss vss sg13_lv_nmos w=2.0u l=0.13u    ; holds its enable low against the 0.27 mA peak of a strike at ss, at no switching cost while reading
+xoeap oeba oe vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xoebn oebb oe vss vss sg13_lv_nmos w=2.0u l=0.13u
+xoebp oebb oe vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xoeqn oebq oe vss vss sg13_lv_nmos w=2.0u l=0.13u
+xoeqp oebq oe vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * stage 1, inputs in opposite stack order
 xc1a n0 n2 oe oeba c1a vdd vss celem wn=2.2u wp=3.4u wen=8.0u wep=12.0u ngp=2 ngen=4 ngep=4    ; fast edges into c2, rails three times wider since they cost no switching

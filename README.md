@@ -2,7 +2,7 @@
 
 vouchram is a 64-word by 4-bit single-port SRAM macro with a strike-hardened read path, for a radiation-tolerant microcontroller on IHP SG13G2. Every analog device is an sg13_lv transistor at 1.2 V, and the macro is specified from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-Each bit senses its data lines with two latch-type sense amplifiers. Both write a DICE latch directly, one into N0 and one into N2, so no delay chain stands between sensing and the latch. Q is driven through two stages of Muller C-elements, and the last one is gated by OE. A strike on any DICE node, stage-1 C-element node or resolved sense-amplifier output leaves the next C-element holding, so Q keeps its value.
+Each bit senses its data lines with two latch-type sense amplifiers. Their outputs stay low unless SAE is high, and each writes one port of a DICE latch directly, SA_A into N0 and SA_B into N2, so no delay chain stands between sensing and the latch. Q is driven through two stages of Muller C-elements, both gated by OE, and a weak OE-gated C-element of N1 and N3 keeps Q at the DICE's word. A strike on any DICE node, C-element node or resolved sense-amplifier output leaves the next C-element holding, so Q keeps its value. One bit's read path is drawn in Magic from the kit's device generators and signed off extracted.
 
 ```
             A[5:2]  A[1:0]                16 x 16 6T array, four local word lines a row
@@ -14,7 +14,7 @@ Each bit senses its data lines with two latch-type sense amplifiers. Both write 
           v     | RA, CS, WLEN    | colmux 4:1 with data-line precharge (x4) |
         ctrl ---+--> ctlbuf ----->| wdrv (x4)                                |
    (sg13g2_stdcell, VDDC)         | readpath (x4): SA_A, SA_B -> DICE        |
-                                  |   -> C1a, C1b -> C2 (OE) -> Q[b]          |
+                                  |   -> C1a, C1b (OE) -> C2 (OE) -> Q[b]     |
                                   +------------------------------------------+
 ```
 
@@ -62,10 +62,12 @@ The readback also prints the edge-order margins of the access cycle. Their worst
 
 Two commands set up and check a fresh machine, from the project's root with ../shared absent or present:
 
-    make          # synthesises the sequencer, writes its transistor netlist, runs the readback at tt
+    make          # synthesises the sequencer, writes its transistor netlist, draws the read path, runs the readback at tt
     make test     # Tcl tests, then signoff run on every configuration in signoff/
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys, Icarus Verilog and Tcl with tcllib. `.ci/run` installs the Debian packages it uses and then calls `make test`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Yosys, Icarus Verilog and Tcl with tcllib. `make layout-png` also needs `$PYTHON_EXE` with its klayout module. `.ci/run` installs the Debian packages it uses and then calls `make test`.
+
+Runs outside CI, recorded in doc/: `make crossings` (the block benches at the corners past the locked ones), `make mismatch` (penalty and strike with fixed-seed mismatch) and `make strike-sweep` (strike time swept through both reads at tt and ss). Each takes `JOBS=N` for the cores it may use.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
 
@@ -76,7 +78,9 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | spice/ | one block a file; vouchram.sp and array.sp are written by their generators in scripts/ |
 | rtl/ | the sequencer, ctrl.sv |
 | flow/ | the Yosys script that maps ctrl to sg13g2_stdcell |
-| bench/ | ngspice decks, access patterns (.pat) and the stimulus and expectation files generated from them |
-| scripts/ | the stimulus generator, the readback measurement, the netlister and the generators, each tested with tcltest in tests/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review table, failure notes and run-time record |
+| layout/ | the Magic Tcl script that draws the read path, the spacing check and the layout picture |
+| bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
+| scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the netlister and the generators, each tested with tcltest in tests/ |
+| signoff/ | the two configurations (vouchram.toml for the macro, readpath.toml for the drawn read path), the copies of the locked limits and the pending list |
+| doc/ | design review table, failure notes, crossings and mismatch, strike sweep, run-time record and the layout picture |
+| tests/ | tcltest files, tests/cases/, and the planted faults in tests/faults/ |
