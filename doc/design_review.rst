@@ -195,3 +195,35 @@ Each change of topology was read by one reviewer, given the requirements, the pl
      - The pair was made 0.51 um2 and the outputs stronger. The offset bench then showed a built-in offset of -11.6 mV and 18.7 mV sigma, so the StrongARM latch was dropped for the isolated latch with NOR outputs (failure note in doc/failures.rst).
      - offset
      - 11.3 and 7.1 mV with the isolated latch
+   * - 26
+     - A keeper on Q fed from Q through an inverter, drawn after the sweep found Q stranded near VDD/2, would have pulled Q back to its old level, since its inverter lags Q.
+     - serious
+     - The keeper is a weak OE-gated C-element of N1 and N3, which flip ahead of the midpoint of Q's edge. This departs from the plan, in which C2 has no keeper. Q stays undriven while OE is low. The review of the new keeper found no circuit fault and put its cost at about 10 ps of penalty at ss.
+     - penalty; strike, with the keeper's inner nodes in the list; make strike-sweep
+     - extracted penalty 169 ps at ss before the keeper and 181 ps after (signoff/readpath.toml at 5bcc147 and a0b5878)
+
+Cases found by the strike-time sweep and the crossings
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result
+   * - 27
+     - At ss a strike on the OE inverter output of C1b or C2 held that enable off for about 1 ns, so Q crossed after its due time (12 of 5,412 strikes in the sweep at 5bcc147).
+     - serious
+     - The OE inverters were widened to 2 um NMOS and 1 um PMOS, at no read energy since OE is still while reading.
+     - strike; make strike-sweep on the enables again
+     - no upset in 410 strikes on the enables and port inverters at ss (a0b5878), delay from the enables under 5 ps
+   * - 28
+     - At the crossing ss, 1.08 V, -40 C a strike on the port inverter output atb or btb while Q falls keeps the 6 um port pull-up on past the SAE pulse, so the DICE is left between its states when the read is due.
+     - serious
+     - None yet. A 1.5 um restoring PMOS in the port inverter brought the extracted penalty at ss to 189 ps, too close to the limit at the crossing with bcs passives (191 ps with the present 0.6 um). Listed in signoff/pending.
+     - make crossings (strike at ss_1p08V_m40C); the sweep on atb and btb at that corner
+     - 1 upset in the crossing's strike bench and 13 in 164 swept strikes (a72f5b3 and a0b5878); none at the five locked corners in CI

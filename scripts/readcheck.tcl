@@ -1,4 +1,5 @@
 # tclsh scripts/readcheck.tcl WAVE.txt EXPECT VDD
+source [file join [file dirname [info script]] textfile.tcl]
 
 namespace eval readcheck {
     variable vectors {clk pre_n wlany sae saany q0 q1 q2 q3 dl0 dlb0}
@@ -9,12 +10,7 @@ namespace eval readcheck {
 
 proc readcheck::read_wave {path} {
     variable vectors
-    if {![file readable $path]} {
-        error "waveform file '$path' cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "waveform file"]
 
     set width [expr {2 * [llength $vectors]}]
     set wave [dict create time {}]

@@ -1,4 +1,5 @@
 # tclsh scripts/stimulus.tcl PATTERN.pat OUT.sp OUT.expect
+source [file join [file dirname [info script]] textfile.tcl]
 
 namespace eval stimulus {
     variable period 4.0
@@ -49,12 +50,7 @@ proc stimulus::parse_line {text number} {
 }
 
 proc stimulus::read_pattern {path} {
-    if {![file readable $path]} {
-        error "pattern file '$path' cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "pattern file"]
 
     set cycles {}
     set number 0

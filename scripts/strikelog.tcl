@@ -1,4 +1,5 @@
 # tclsh scripts/strikelog.tcl OUT.rst LABEL=RUN.log ...
+source [file join [file dirname [info script]] textfile.tcl]
 
 namespace eval strikelog {
     variable pattern {^strike on (\S+) at (\S+) and (\S+) s: upsets ([01]) ([01]), delay (\S+) ps$}
@@ -7,12 +8,7 @@ namespace eval strikelog {
 # one run log into a list of strikes: node, first time, second time, upsets, delay in ps
 proc strikelog::read_log {path} {
     variable pattern
-    if {![file readable $path]} {
-        error "strike log '$path' cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "strike log"]
 
     set strikes {}
     set number 0
