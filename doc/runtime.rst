@@ -48,3 +48,8 @@ Measured times
 Two runs of ``.ci/run`` in fresh clones on eight cores took 33.4 and 35.8 minutes. Their runs added up to about 206 and 230 core-minutes, taken from the times of each run's files, which is over the 200 core-minutes allowed. The five readback runs shared the eight cores with the other benches and took 28 to 36 minutes each. That is longer than the 19 minutes that the rate of a run on its own gives, and over the 25 minutes budgeted for one run. The pattern is not shortened. Gear integration, which the fs corner needs, is slower than the trapezoidal rule that the ten-cycle timing used.
 
 The elapsed time of each configuration is printed by ``make test``.
+
+Run with the drawn read path
+----------------------------
+
+The CI run of commit 9642393 in a fresh clone on eight cores took 14 s for signoff/readpath.toml and 2,042 s (34 minutes) for signoff/vouchram.toml, about 35 minutes in all with the build and the tests. Its spec check took 2,018 s. The read path is now simulated from its extraction, with 190 fF of wiring, and the strike bench makes 148 runs of two strikes at each charge and corner, about 10 minutes a run. The readback stays the longest run, at one run a corner. The run shared the machine with other simulations for about its first ten minutes, so the times are an upper bound. The whole run is at the 35 minutes allowed and over the 200 core-minutes, which the readback and the ten strike runs make up between them. A second run of commit 060610f was started at the end of the session.
