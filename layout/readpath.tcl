@@ -20,7 +20,7 @@ array set size {
     dice.xp    {0.3  0.13 1}
     dice.xn    {0.15 0.13 1}
     dice.xtn   {2.0  0.13 1}
-    dice.xtp   {0.6  0.13 1}
+    dice.xtp   {1.0  0.13 1}
     dice.xwp   {6.0  0.13 2}
     dice.xwn   {3.0  0.13 1}
     oe.n       {2.0  0.13 1}

@@ -11,7 +11,7 @@ xn1 lb l vss vss sg13_lv_nmos w=0.15u l=0.13u
 * port onto l, the dice port devices
 * The port takes the data swapped, so l holds the inverse of the bit and the single inverting stage gives q the same polarity as the read path.
 xfn fb f vss vss sg13_lv_nmos w=2.0u l=0.13u
-xfp fb f vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xfp fb f vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xwp l fb vdd vdd sg13_lv_pmos w=6.0u l=0.13u ng=2
 xwn l t vss vss sg13_lv_nmos w=3.0u l=0.13u
 
