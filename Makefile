@@ -86,7 +86,7 @@ crossings: build
 
 mismatch: build
 	signoff sim -j $(JOBS) bench/mismatch.toml penalty --corner tt_1p20V_27C,ss_1p08V_125C --out build/mismatch_penalty
-	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C --at qstrike=1e-13 --out build/mismatch_strike
+	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C,ss_1p08V_125C --at qstrike=1e-13 --out build/mismatch_strike
 
 strike-sweep: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
