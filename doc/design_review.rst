@@ -224,6 +224,6 @@ Cases found by the strike-time sweep and the crossings
    * - 28
      - At the crossing ss, 1.08 V, -40 C a strike on the port inverter output atb or btb while Q falls keeps the 6 um port pull-up on past the SAE pulse, so the DICE is left between its states when the read is due.
      - serious
-     - None yet. A 1.5 um restoring PMOS in the port inverter brought the extracted penalty at ss to 189 ps, too close to the limit at the crossing with bcs passives (191 ps with the present 0.6 um). Listed in signoff/pending.
-     - make crossings (strike at ss_1p08V_m40C); the sweep on atb and btb at that corner
-     - 1 upset in the crossing's strike bench and 13 in 164 swept strikes (a72f5b3 and a0b5878); none at the five locked corners in CI
+     - The restoring PMOS of both port inverters was widened from 0.6 um to 1.0 um, and the reference latch's port inverter follows it. Seven attempts, among them a gated NMOS that lifts atb, are in doc/failures.rst.
+     - the row strike_ports_cold (the sweep of atb and btb on ss_1p08V_125C at -40 C, in CI); make crossings; the sweep of atb and btb at tt and ss
+     - before: 1 upset in the crossing's strike bench and 13 in 164 swept strikes (a72f5b3 and a0b5878); after (48dad53): no upset in the 164 swept strikes at ss_1p08V_m40C, at ss_1p08V_125C or at tt_1p20V_27C, and none in the crossings' strike benches; extracted penalty 184.5 ps at ss, 195.0 ps at ss with bcs passives

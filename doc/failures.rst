@@ -167,3 +167,52 @@ The macro benches now preset every cell to hold 0 through ``bench/array_preset.s
    * - fs_1p32V_125C
      - 5,417
      - 5,111
+
+Port inverters too weak at ss and -40 C
+---------------------------------------
+
+At the crossing ss_1p08V_m40C a 100 fC strike on the port inverter output atb (or btb) while Q fell left N1 and N3 near VDD/2 when the read was due: a stale word by the strike row's rule, 13 of the 164 strikes of the sweep of atb and btb at commit a0b5878, none at the five locked corners. The struck node turns on the 6 um port pull-up against the port's own 3 um pull-down for as long as it stays low, and at -40 C the 0.6 um restoring PMOS of the inverter took longer than the rest of the SAE pulse to lift it.
+
+The attempts were run on the extracted read path at commit ef0ac65. The first five were screened by adding the device in a scratch copy of the strike and penalty decks, so the added device had no wiring of its own; the last two were drawn and extracted. Each gives the upsets of the sweep of atb and btb at ss_1p08V_m40C (164 strikes) and the penalty at ss_1p08V_125C and at the crossing ss_1p08V_125C_bcs, where the penalty is highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Upsets in the sweep
+     - Penalty at ss (ps)
+     - Penalty at ss, bcs (ps)
+   * - 0.6 um restoring PMOS, as drawn before
+     - 13
+     - 180.6
+     - 191.0
+   * - 1.5 um restoring PMOS, drawn (previous attempt, a0b5878)
+     - 0
+     - 189
+     - not run
+   * - 0.8 um restoring PMOS, screened
+     - 3
+     - 183.0
+     - 193.5
+   * - 1.0 um restoring PMOS, screened
+     - 0
+     - 185.7
+     - 196.2
+   * - 1.0 um NMOS from VDD gated by af (bf), lifting atb (btb) while the port writes 0, screened
+     - 0
+     - 188.0
+     - 196.3
+   * - the same NMOS at 0.5 um, screened
+     - 0
+     - 184.4
+     - 192.7
+   * - the 0.5 um NMOS drawn, from VDD and then diode-connected from af
+     - not run
+     - 192.4 and 196.3
+     - not run
+   * - 1.0 um restoring PMOS, drawn, with the reference port following (48dad53)
+     - 0
+     - 184.5
+     - 195.0
+
+The gated NMOS acted only in the failing case and cut the worst delay that a strike on atb or btb added to a read from 668 ps (0.6 um PMOS) and 543 ps (1.0 um PMOS) to 166 ps, but drawn it brought a new net into the NMOS channel, and the placer's first-fit tracks rearranged the wiring of the DICE section: about 30 fF more wiring and 8 ps to 12 ps more penalty than the screen. The 1.0 um PMOS changes one width and no net, so the layout keeps its tracks. It was kept, the reference latch's port inverter follows it, and the case stands as the row strike_ports_cold in signoff/vouchram.toml: the sweep of atb and btb on the locked slow corner taken to -40 C. The price is about 4 ps of penalty at ss: the worst of 20 mismatch samples at ss is 194.3 ps, against 192.3 ps before.

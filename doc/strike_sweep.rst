@@ -8,6 +8,8 @@ Results
 
 The whole sweep was run at commit 5bcc147: 5,412 strikes on 33 nodes at the two corners. It found 12 upsets, all at ss and all on the OE inverter outputs of C1b (2) and C2 (10). A strike that pulled the enable up held it past VDD/2 for about 1 ns through the 0.3 um NMOS of its inverter, so the C-element could not drive and Q crossed after its due time. The OE inverters were widened to 2 um and 1 um at commit a0b5878 (they switch only when OE does, so this costs no read energy), and the sweep of those three nodes and of the port inverter outputs atb and btb was run again at ss: 410 strikes, no upset, and no delay over 5 ps from the enables. The first sweep of the schematic, before the Q keeper, had found the strike on C1b that stranded Q near VDD/2 (failure note in doc/failures.rst).
 
+The port inverter outputs atb and btb were swept again on the read path of commit 48dad53, with its 1.0 um restoring PMOS, at ss_1p08V_m40C, ss_1p08V_125C and tt_1p20V_27C: 164 strikes a corner and no upset. The worst delay that one of these strikes added to a read was 534 ps at ss_1p08V_m40C, 501 ps at ss_1p08V_125C and 139 ps at tt_1p20V_27C, from strikes during the read that lowers Q, which the read absorbs before it is due. With the 0.6 um PMOS the same sweep at ss_1p08V_m40C had found 13 upsets (doc/failures.rst), and the row strike_ports_cold now runs it in CI.
+
 The sweep covers neither the data lines nor one sense amplifier before it resolves. Those strikes are outside the specification's list and are left to the model's sweep, which is not built yet.
 
 Whole sweep at commit 5bcc147:

@@ -59,7 +59,7 @@ The figures below come from the CI run of `.ci/run` in a fresh clone of commit 9
 
 The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 532 ps (ss, a stage-1 output struck while Q moved), a hold strike delayed the next read by at most 36 ps (ss), the least Q margin at the due time was 507 mV (ss), and the DICE committed at least 74 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss), 13.6 times the offset sigma of SA_A. The planted narrow DICE ports raised the penalty past its limit, as they must. The drawn read path is 1,371 um2. The Tcl tests give 144 passed and 0 failed, and the Icarus bench of ctrl passes on the RTL and on the mapped netlist.
 
-Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch) and doc/strike_sweep.rst. One crossing misses the strike row (ss, 1.08 V, -40 C) and stands in signoff/pending.
+Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch) and doc/strike_sweep.rst. Every row is met at the four crossings. The crossing ss, 1.08 V, -40 C once missed the strike row, and its case is now the row strike_ports_cold, run in CI.
 
 ## Building and testing
 
