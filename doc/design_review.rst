@@ -24,7 +24,7 @@ The plan was reviewed before design work in three independent passes, each given
      - serious
      - Stage budgets at ss (C1 at most 100 ps and driving only C2, C2 at most 50 ps slower than the reference inverter, DICE node at most 20 ps slower than the reference latch node). C1a and C1b read the port-driven nodes N0 and N2. The reference uses the sg13g2_einvn_2 widths.
      - penalty (row hardening_penalty), printing each stage's delay
-     - met at every corner with the read path extracted, worst 180.6 ps at ss; at ss the DICE rise is 58 ps behind the latch node, C1 takes 99 ps and 125 ps, and C2 is 24 ps and 45 ps behind the reference inverter
+     - met at every corner with the read path extracted, worst 184.5 ps at ss (CI run of 3d33e00); at ss the DICE rise is 62 ps behind the latch node, C1 takes 99 ps and 125 ps, and C2 is 24 ps and 45 ps behind the reference inverter
    * - 3
      - CLK fall to SAE was budgeted at 0.25 ns, less than one kit flip-flop plus the SAE driver.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before design work in three independent passes, each given
      - serious
      - Four local word lines a row, so only the four selected columns swing and no cell is half-selected in a write.
      - energy (row read_energy), reads that change row and column and raise every Q
-     - 2.47 pJ at tt with the read paths extracted, over the 1.2 pJ limit (listed in signoff/pending)
+     - 2.48 pJ at tt with the read paths extracted (CI run of 3d33e00), over the 1.2 pJ limit (listed in signoff/pending)
    * - 8
      - The first read after reset drove Q to the DICE's power-up content, a keeper on C2 contradicted a high-impedance Q, and an operating point can leave a symmetric latch metastable.
      - minor
@@ -124,13 +124,13 @@ The first cut was run and read again before the read path was drawn. The cases b
      - serious
      - The DICE port enables were folded into the sense-amplifier outputs, which are NOR gates of the latch node and a local SAE inverter, so each port is one pull-up and one pull-down with no enable device. The isolation and tail devices were narrowed. The periphery was resized for its real loads, and the energy bench prints the split by block.
      - energy, with the split by block
-     - 2.47 pJ at tt with the read paths extracted (1.38 pJ of it), 2.08 pJ on the schematic, still over the limit (listed in signoff/pending; attempts in doc/failures.rst)
+     - 2.48 pJ at tt with the read paths extracted (1.39 pJ of it, CI run of 3d33e00), 2.08 pJ on the schematic, still over the limit (listed in signoff/pending; attempts in doc/failures.rst)
    * - 17
      - The penalty at ss was 196 ps on the schematic, leaving 4 ps for the layout.
      - serious
      - C1 and C2 were widened, their enable devices made three times the data devices, the DICE port pull-up made 6 um with a 2 um inverter ahead of it, and wide devices split into fingers. The reference keeps the sg13g2_einvn_2 widths and the DICE inverter sizes, and its port takes the DICE's port devices.
      - penalty, at every corner; signoff/readpath.toml at tt, ss and ff extracted
-     - 126 ps at ss on the schematic with wire loads (signoff sim at 0ef899d); 180.6 ps at ss extracted, after the Q keeper
+     - 126 ps at ss on the schematic with wire loads (signoff sim at 0ef899d); 180.6 ps at ss extracted, after the Q keeper; 184.5 ps after the wider port inverters (CI run of 3d33e00)
    * - 18
      - offset_sa_b came out at 7.3 mV and offset_sa_a at 11.5 mV from the same circuit.
      - minor

@@ -123,7 +123,7 @@ The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts
      - 1.08 pJ
      - 1.00 pJ
 
-Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. With the read paths extracted, the CI run of commit 9642393 gave 2.47 pJ, of which the read paths drew 1.38 pJ, since their wiring and the Q keeper add to every switched node. It stays in signoff/pending with its best figure, 2.08 pJ on the schematic and 2.47 pJ extracted.
+Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. With the read paths extracted, the CI run of commit 9642393 gave 2.47 pJ, of which the read paths drew 1.38 pJ, since their wiring and the Q keeper add to every switched node. The CI run of commit 3d33e00, with the wider port inverters, gave 2.48 pJ extracted (read paths 1.39 pJ). It stays in signoff/pending with its best figure, 2.08 pJ on the schematic and 2.47 pJ extracted.
 
 Crossing count that was never exactly one
 -----------------------------------------

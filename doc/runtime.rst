@@ -52,4 +52,24 @@ The elapsed time of each configuration is printed by ``make test``.
 Run with the drawn read path
 ----------------------------
 
-The CI run of commit 9642393 in a fresh clone on eight cores took 14 s for signoff/readpath.toml and 2,042 s (34 minutes) for signoff/vouchram.toml, about 35 minutes in all with the build and the tests. Its spec check took 2,018 s. The read path is now simulated from its extraction, with 190 fF of wiring, and the strike bench makes 148 runs of two strikes at each charge and corner, about 10 minutes a run. The readback stays the longest run, at one run a corner. The run shared the machine with other simulations for about its first ten minutes, so the times are an upper bound. The whole run is at the 35 minutes allowed and over the 200 core-minutes, which the readback and the ten strike runs make up between them. A second run of commit 060610f was started at the end of the session.
+The CI run of commit 9642393 in a fresh clone on eight cores took 14 s for signoff/readpath.toml and 2,042 s (34 minutes) for signoff/vouchram.toml, about 35 minutes in all with the build and the tests. Its spec check took 2,018 s. The read path is now simulated from its extraction, with 190 fF of wiring, and the strike bench makes 148 runs of two strikes at each charge and corner, about 10 minutes a run. The readback stays the longest run, at one run a corner. The run shared the machine with other simulations for about its first ten minutes, so the times are an upper bound. The whole run is at the 35 minutes allowed and over the 200 core-minutes, which the readback and the ten strike runs make up between them. A second run, of commit 060610f, was not seen to its end.
+
+The CI run of commit 3d33e00 in a fresh clone beside the shared folder, with an empty HOME, on eight cores and with nothing else running, took 13 s for signoff/readpath.toml and 2,039 s for signoff/vouchram.toml (spec check 2,012 s, planted faults 26 s), 2,059 s (34.3 minutes) in all with the build and the tests. It adds the row strike_ports_cold, two sweep runs of about 3 minutes. The readback stays the longest run. Its time a corner, from the times of each run's deck and log in that run, while it shared the eight cores with the other benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Readback run time
+   * - tt_1p20V_27C
+     - 1,632 s
+   * - ss_1p08V_125C
+     - 1,474 s
+   * - ff_1p32V_m40C
+     - 1,717 s
+   * - sf_1p08V_m40C
+     - 1,639 s
+   * - fs_1p32V_125C
+     - 1,621 s
+
+The five readback runs start together and end within 25 to 29 minutes, so they set the length of the whole run, which is within the 35 minutes allowed.

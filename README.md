@@ -37,27 +37,28 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 9642393 (8 cores, 34 minutes for signoff/vouchram.toml). In every bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. That run ended SIGNOFF FAIL for one reason only: the planted layout fault's patch had lost its first lines, which must say that it is a deliberate test bug. The lines were restored at commit 060610f, and every other item of the run is as below. A worst figure names its corner.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 3d33e00 beside the shared folder, with an empty HOME (8 cores, 2,039 s for signoff/vouchram.toml, 2,059 s in all). In every bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | readback_typical | 0 bit errors | 0 at tt_1p20V_27C | extracted read path | met |
 | readback | 0 bit errors at every corner | 0 at all five corners | extracted read path | met |
 | strike (100 fC) | 0 upsets | 0 at all five corners, 296 strikes each | extracted read path | met |
-| strike_200fc (stretch) | 0 upsets | 0 at ss, 1 at ff and sf, 2 at tt and fs | extracted read path | stretch, unmet |
+| strike_200fc (stretch) | 0 upsets | 1 at sf, 0 at tt, ss, ff and fs | extracted read path | stretch, unmet |
 | access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.31 ns, CLK high 2.0 ns, CLK fall to SAE 0.67 ns | extracted read path | met |
-| hardening_penalty | 200 ps at every corner | 180.6 ps at ss, 150.3 at sf, 117.0 at tt, 108.9 at fs, 79.3 at ff | extracted read path | met |
+| hardening_penalty | 200 ps at every corner | 184.5 ps at ss, 153.2 at sf, 117.0 at tt, 111.1 at fs, 80.9 at ff | extracted read path | met |
 | offset_sa_a | 15 mV sigma | 11.4 mV, 50 samples at tt | schematic | met |
 | offset_sa_b | 15 mV sigma | 7.2 mV, 50 samples at tt | schematic | met |
-| read_energy | 1.2 pJ at tt | 2.47 pJ (read paths 1.38, ctlbuf 0.52, data-line precharge 0.30, row decoder 0.18, array 0.09) | extracted read path | missed, in signoff/pending |
-| standby_leakage | 0.5 uA at tt, 27 C | 0.047 uA | extracted read path | met |
+| read_energy | 1.2 pJ at tt | 2.48 pJ (read paths 1.39, ctlbuf 0.52, data-line precharge 0.30, row decoder 0.18, array 0.09) | extracted read path | missed, in signoff/pending |
+| standby_leakage | 0.5 uA at tt, 27 C | 0.048 uA | extracted read path | met |
 | standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 7.96 uA | extracted read path | stretch, unmet |
 | pair_spacing | at least 4 um | 23.0 um (C1a and C1b outputs) | layout | met |
-| hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 180.6 ps at ss, 117.0 at tt, 79.3 at ff; DRC 0 errors, LVS match of 94 devices | extracted | SIGNOFF PASS |
+| strike_ports_cold (the project's row) | 0 upsets | 0 in 164 strikes on atb and btb, ss_1p08V_125C at -40 C | extracted read path | met |
+| hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 184.5 ps at ss, 117.1 at tt, 80.9 at ff; DRC 0 errors, LVS match of 104 devices and 7 ports | extracted | SIGNOFF PASS |
 | model_access | 10% | none, the model is not built | | in signoff/pending |
 | sequencer bench, reset, routing and slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none, not built as signoff benches | | in signoff/pending |
 
-The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 532 ps (ss, a stage-1 output struck while Q moved), a hold strike delayed the next read by at most 36 ps (ss), the least Q margin at the due time was 507 mV (ss), and the DICE committed at least 74 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss), 13.6 times the offset sigma of SA_A. The planted narrow DICE ports raised the penalty past its limit, as they must. The drawn read path is 1,371 um2. The Tcl tests give 144 passed and 0 failed, and the Icarus bench of ctrl passes on the RTL and on the mapped netlist.
+The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 532 ps (ss, a stage-1 output struck while Q moved), a hold strike delayed the next read by at most 36 ps (ss), the least Q margin at the due time was 507 mV (ss), and the DICE committed at least 74 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss), 13.6 times the offset sigma of SA_A. The planted narrow DICE ports raised the penalty to 1,001 ps at ss, and the planted layout fault brought a redundant pair to 2.54 um, so both were caught. The drawn read path is 1,371 um2. The Tcl tests give 144 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
 
 Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch) and doc/strike_sweep.rst. Every row is met at the four crossings. The crossing ss, 1.08 V, -40 C once missed the strike row, and its case is now the row strike_ports_cold, run in CI.
 
