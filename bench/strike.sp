@@ -228,7 +228,7 @@ let a5 = b90b + 250p
 let a6 = b90b + 300p
 compose sa_b_b values $&hold1 $&b90b $&a1 $&a2 $&a3 $&a4 $&a5 $&a6
 
-* the sweep of strike time, outside the rows, when only names a node by its place in the list: every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across q
+* the sweep of strike time, when only names a node by its place in the list (row strike_ports_cold names atb and btb as 5 and 6): every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across q
 if only > 0
   let coarse = 30
   let sweep_a = vector(coarse + 11)*0
