@@ -216,3 +216,8 @@ The attempts were run on the extracted read path at commit ef0ac65. The first fi
      - 195.0
 
 The gated NMOS acted only in the failing case and cut the worst delay that a strike on atb or btb added to a read from 668 ps (0.6 um PMOS) and 543 ps (1.0 um PMOS) to 166 ps, but drawn it brought a new net into the NMOS channel, and the placer's first-fit tracks rearranged the wiring of the DICE section: about 30 fF more wiring and 8 ps to 12 ps more penalty than the screen. The 1.0 um PMOS changes one width and no net, so the layout keeps its tracks. It was kept, the reference latch's port inverter follows it, and the case stands as the row strike_ports_cold in signoff/vouchram.toml: the sweep of atb and btb on the locked slow corner taken to -40 C. The price is about 4 ps of penalty at ss: the worst of 20 mismatch samples at ss is 194.3 ps, against 192.3 ps before.
+
+Strike bench stopped on the schematic
+-------------------------------------
+
+A sweep of the strike bench with ``signoff sim --schematic`` at ss_1p08V_m40C stopped with ngspice exit code -11 before its first time step. The bench saves and strikes the flat node names of the extracted read path (``xread.xc1a_pe``), which the hierarchical schematic does not have. The run failed, as a check that cannot run must. Strike runs are made on the extracted read path only, and the port-inverter attempts above were screened by adding devices to a scratch copy of the deck, which then ran on the extracted read path.
