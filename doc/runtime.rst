@@ -72,4 +72,4 @@ The CI run of commit 3d33e00 in a fresh clone beside the shared folder, with an 
    * - fs_1p32V_125C
      - 1,621 s
 
-The five readback runs start together and end within 25 to 29 minutes, so they set the length of the whole run, which is within the 35 minutes allowed.
+The five readback runs start together and end within 25 to 29 minutes, so they set the length of the whole run. A second run of the same design, of commit 2026ae5 (comments and notes only), took 2,082 s for signoff/vouchram.toml and 2,105 s in all, 5 s over the 35 minutes allowed, so the CI time sits at its limit.
