@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic signoff crossings mismatch strike-sweep clean
+.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset march model-params signoff crossings mismatch strike-sweep clean
 
 all: readback
 
@@ -62,6 +62,46 @@ logic: build/ctrl/ctrl_mapped.v
 	vvp -n build/ctrl/ctrl_tb.vvp
 	iverilog -g2012 -o build/ctrl/ctrl_tb_mapped.vvp tests/ctrl_tb.sv build/ctrl/ctrl_mapped.v $(KIT_VERILOG)
 	vvp -n build/ctrl/ctrl_tb_mapped.vvp
+
+# benches around the real-number model
+CORNER ?= tt_1p20V_27C
+PARAMS ?= model/params/$(CORNER).svh
+
+# Icarus skips the ifnone paths of the kit models with a note for each.
+# Those notes are dropped and every other message is kept.
+COMPILE = iverilog -g2012 -o $(1) $(2) $(KIT_VERILOG) 2> $(1).notes; status=$$?; \
+	grep -v 'sorry: ifnone with an edge-sensitive path' $(1).notes >&2; [ $$status -eq 0 ]
+
+model-params:
+	mkdir -p build/model
+	cmp -s $(PARAMS) build/model/vouchram_params.svh || cp $(PARAMS) build/model/vouchram_params.svh
+
+# The signoff benches exit 0 when a check fails, because signoff judges the
+# printed figures. A failed compile, a crash or a missing figure stops make.
+seq-bench: model-params
+	mkdir -p build/seq
+	$(call COMPILE,build/seq/seq_tb.vvp,-I build/model bench/seq_tb.sv model/vouchram.sv rtl/ctrl.sv)
+	vvp -n build/seq/seq_tb.vvp > build/seq/seq_tb.txt; status=$$?; cat build/seq/seq_tb.txt; \
+	    [ $$status -eq 0 ] && grep -q '^failures = [0-9][0-9]*$$' build/seq/seq_tb.txt && grep -q '^checks = [1-9][0-9]*$$' build/seq/seq_tb.txt
+
+# renamed so that the reset test runs it beside the RTL
+build/seq/ctrl_mapped_renamed.v: build/ctrl/ctrl_mapped.v
+	mkdir -p build/seq
+	sed 's/^module ctrl(/module ctrl_mapped(/' $< > $@.tmp
+	grep -q '^module ctrl_mapped(' $@.tmp
+	mv $@.tmp $@
+
+seq-reset: build/seq/ctrl_mapped_renamed.v
+	$(call COMPILE,build/seq/seq_reset_tb.vvp,bench/seq_reset_tb.sv rtl/ctrl.sv $<)
+	vvp -n build/seq/seq_reset_tb.vvp > build/seq/seq_reset_tb.txt; status=$$?; cat build/seq/seq_reset_tb.txt; \
+	    [ $$status -eq 0 ] && grep -q '^unknown_outputs = [0-9][0-9]*$$' build/seq/seq_reset_tb.txt && grep -q '^checks = [1-9][0-9]*$$' build/seq/seq_reset_tb.txt
+
+# a March miss fails the target, after every failing address is printed
+march: model-params
+	mkdir -p build/march
+	$(call COMPILE,build/march/march_tb.vvp,-I build/model bench/march_tb.sv model/vouchram.sv rtl/ctrl.sv)
+	vvp -n build/march/march_tb.vvp > build/march/$(CORNER).txt; status=$$?; cat build/march/$(CORNER).txt; \
+	    [ $$status -eq 0 ] && grep -q '^march_reads = 640$$' build/march/$(CORNER).txt && grep -q '^march_failures = 0$$' build/march/$(CORNER).txt
 
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending
