@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic signoff crossings mismatch strike-sweep clean
+.PHONY: all build layout layout-png readback test tcltest logic seq-flow signoff crossings mismatch strike-sweep clean
 
 all: readback
 
@@ -62,6 +62,9 @@ logic: build/ctrl/ctrl_mapped.v
 	vvp -n build/ctrl/ctrl_tb.vvp
 	iverilog -g2012 -o build/ctrl/ctrl_tb_mapped.vvp tests/ctrl_tb.sv build/ctrl/ctrl_mapped.v $(KIT_VERILOG)
 	vvp -n build/ctrl/ctrl_tb_mapped.vvp
+
+seq-flow:
+	flow/seq_flow.sh
 
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending
