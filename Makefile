@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset march model-params signoff crossings mismatch strike-sweep clean
+.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset seq-flow march model-params signoff crossings mismatch strike-sweep clean
 
 all: readback
 
@@ -102,6 +102,9 @@ march: model-params
 	$(call COMPILE,build/march/march_tb.vvp,-I build/model bench/march_tb.sv model/vouchram.sv rtl/ctrl.sv)
 	vvp -n build/march/march_tb.vvp > build/march/$(CORNER).txt; status=$$?; cat build/march/$(CORNER).txt; \
 	    [ $$status -eq 0 ] && grep -q '^march_reads = 640$$' build/march/$(CORNER).txt && grep -q '^march_failures = 0$$' build/march/$(CORNER).txt
+
+seq-flow:
+	flow/seq_flow.sh
 
 signoff: build
 	@echo "signoff/pending:"; cat signoff/pending
