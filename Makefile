@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset seq-flow march model-params signoff crossings mismatch strike-sweep clean
+.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor clean
 
 all: readback
 
@@ -131,10 +131,40 @@ mismatch: build
 	signoff sim -j $(JOBS) bench/mismatch.toml penalty --corner tt_1p20V_27C,ss_1p08V_125C --out build/mismatch_penalty
 	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C,ss_1p08V_125C --at qstrike=1e-13 --out build/mismatch_strike
 
-strike-sweep: build
+strike-sweep-transistor: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
 	tclsh scripts/strikelog.tcl doc/strike_sweep_table.rst $$(for log in build/strike_sweep/spec/strike_sweep/*/run.log; do \
 	    run=$$(basename $$(dirname $$log)); echo "$${run%%_only*}=$$log"; done)
+
+# model bench at every corner, sf and fs included; its parameter files are
+# committed under model/params
+MODEL_CORNERS := tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C,sf_1p08V_m40C,fs_1p32V_125C
+
+model-corners: build
+	-signoff sim -j $(JOBS) signoff/vouchram.toml model --corner $(MODEL_CORNERS) --out build/model_corners
+	mkdir -p model/params
+	for corner in $$(echo $(MODEL_CORNERS) | tr , ' '); do \
+	    cp build/model_corners/spec/model/$$corner/vouchram_params.svh model/params/$$corner.svh || exit 1; \
+	done
+
+# strike time swept through a read on the model at tt and ss, with the
+# worst strike delay of the transistor strike bench at the same corner
+STRIKE_CORNERS := tt_1p20V_27C ss_1p08V_125C
+SWEEP := build/strike_sweep_model
+
+strike-sweep: build
+	signoff sim -j $(JOBS) signoff/vouchram.toml strike --corner $$(echo $(STRIKE_CORNERS) | tr ' ' ,) --at qstrike=1e-13 --out $(SWEEP)/transistor
+	for corner in $(STRIKE_CORNERS); do \
+	    delay=$$(tclsh scripts/figure.tcl $$(ls $(SWEEP)/transistor/spec/strike/$$corner*/run.log) strike_delay_ps) || exit 1; \
+	    $(MAKE) -s model-params CORNER=$$corner || exit 1; \
+	    iverilog -g2012 -I build/model -o $(SWEEP)/$$corner.vvp bench/strike_sweep_tb.sv model/vouchram.sv rtl/ctrl.sv $(KIT_VERILOG) 2>&1 \
+	        | grep -v 'sorry: ifnone'; \
+	    vvp -n $(SWEEP)/$$corner.vvp +strike_delay_ps=$$delay +table=$(SWEEP)/$$corner.txt > $(SWEEP)/$$corner.log || exit 1; \
+	    echo "$$corner: strike_delay_ps = $$delay"; grep ' = ' $(SWEEP)/$$corner.log; \
+	    gnuplot -e "table='$(SWEEP)/$$corner.txt'; output='doc/strike_sweep_model_$$corner.png'; \
+	        caption='model strike sweep at $$corner, 100 fC, strike delay $$delay ps from the transistor strike bench (make strike-sweep)'" \
+	        doc/plots/strike_timeline.gp || exit 1; \
+	done
 
 clean:
 	rm -rf build

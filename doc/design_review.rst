@@ -116,8 +116,8 @@ The first cut was run and read again before the read path was drawn. The cases b
    * - 15
      - Strikes during Q's transition were never tried, and one on an inner PMOS stack node of C2 pulled a rising Q back below VDD/2 at ss.
      - serious
-     - Every DICE and C-element node (C1 and C2 outputs, inner stack nodes, keeper nodes and OE inverter outputs) is struck when Q passes 20%, 50% and 80% of its swing in the unstruck run of that corner. C2 is about twice the strength of the reference inverter, and its stack nodes are clamped. ``make strike-sweep`` sweeps every node through both reads at tt and ss.
-     - strike; make strike-sweep (doc/strike_sweep.rst)
+     - Every DICE and C-element node (C1 and C2 outputs, inner stack nodes, keeper nodes and OE inverter outputs) is struck when Q passes 20%, 50% and 80% of its swing in the unstruck run of that corner. C2 is about twice the strength of the reference inverter, and its stack nodes are clamped. ``make strike-sweep-transistor`` sweeps every node through both reads at tt and ss.
+     - strike; make strike-sweep-transistor (doc/strike_sweep.rst)
      - no upset at 100 fC at any corner in strike; the sweep results are in doc/strike_sweep.rst
    * - 16
      - Read energy was 2.57 pJ at tt, 2.1 times the limit.
@@ -199,7 +199,7 @@ Each change of topology was read by one reviewer, given the requirements, the pl
      - A keeper on Q fed from Q through an inverter, drawn after the sweep found Q stranded near VDD/2, would have pulled Q back to its old level, since its inverter lags Q.
      - serious
      - The keeper is a weak OE-gated C-element of N1 and N3, which flip ahead of the midpoint of Q's edge. This departs from the plan, in which C2 has no keeper. Q stays undriven while OE is low. The review of the new keeper found no circuit fault and put its cost at about 10 ps of penalty at ss.
-     - penalty; strike, with the keeper's inner nodes in the list; make strike-sweep
+     - penalty; strike, with the keeper's inner nodes in the list; make strike-sweep-transistor
      - extracted penalty 169 ps at ss before the keeper and 181 ps after (signoff/readpath.toml at 5bcc147 and a0b5878)
 
 Cases found by the strike-time sweep and the crossings
@@ -219,7 +219,7 @@ Cases found by the strike-time sweep and the crossings
      - At ss a strike on the OE inverter output of C1b or C2 held that enable off for about 1 ns, so Q crossed after its due time (12 of 5,412 strikes in the sweep at 5bcc147).
      - serious
      - The OE inverters were widened to 2 um NMOS and 1 um PMOS, at no read energy since OE is still while reading.
-     - strike; make strike-sweep on the enables again
+     - strike; make strike-sweep-transistor on the enables again
      - no upset in 410 strikes on the enables and port inverters at ss (a0b5878), delay from the enables under 5 ps
    * - 28
      - At the crossing ss, 1.08 V, -40 C a strike on the port inverter output atb or btb while Q falls keeps the 6 um port pull-up on past the SAE pulse, so the DICE is left between its states when the read is due.

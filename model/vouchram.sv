@@ -32,6 +32,12 @@ module vouchram_model (
     int writes = 0;
     real energy_pj = 0.0;
 
+    // strike state
+    bit      data_line_struck = 1'b0;
+    bit      pair_split = 1'b0;
+    realtime q_release = NEVER;
+    real     strike_delay_ns = 0.0;
+
     function automatic int column_of(input logic [3:0] cs);
         case (cs)
             4'b0001: return 0;
@@ -115,25 +121,92 @@ module vouchram_model (
         opened = word_line_rise_time > wlen_rise_time;
         develop_time = (word_line_on ? sae_rise_time : word_line_fall_time) - word_line_rise_time;
         sensed = opened && develop_time >= T_BL_NS ? memory[word] : 4'bx;
+        if (data_line_struck) sensed = ~sensed;
 
         // a commit after SAE has fallen finds the DICE ports closed, so the old word stays
         if (T_SA_NS + T_DICE_NS < W_SAE_NS)
-            dice <= #(T_SA_NS + T_DICE_NS) sensed;
+            commit(sensed);
 
         reads++;
         energy_pj += E_CTL_PJ + E_ROW_PJ + 4 * (E_COLUMN_PJ + E_SENSE_PJ);
     end
 
+    // both sense amplifiers must agree before the DICE flips
+    task automatic commit(input logic [3:0] value);
+        fork
+            begin
+                #(T_SA_NS + T_DICE_NS);
+                if (!pair_split) dice = value;
+            end
+        join_none
+    endtask
+
     // C-element stages and Q driver
     logic [3:0] stage1 = 4'bx;
     logic [3:0] stage2 = 4'bx;
+    logic [3:0] shown = 4'bx;
     logic       oe_driver = 1'b0;
+    event       released;
 
     always @(dice) stage1 <= #(T_C1_NS) dice;
     always @(stage1) stage2 <= #(T_C2_NS) stage1;
+    always @(stage2 or released) if ($realtime >= q_release) shown = stage2;
     always @(OE) oe_driver <= #(T_C2_NS) OE;
 
-    assign Q = OE === 1'b1 && oe_driver === 1'b1 ? stage2 : 4'bz;
+    assign Q = OE === 1'b1 && oe_driver === 1'b1 ? shown : 4'bz;
+
+    // Strikes of one bench charge, one node class at a time. Each rule's
+    // window follows this access's own events, and a late Q moves by the
+    // worst delay that the transistor strike bench found (strike_delay_ns).
+    always @(posedge WLEN) begin
+        data_line_struck = 1'b0;
+        pair_split = 1'b0;
+    end
+
+    task automatic strike(input string node);
+        realtime now = $realtime;
+        bit      sensing = sae_rise_time > wlen_rise_time;
+        bit      floating = precharge_off_time > precharge_on_time;
+        realtime resolved = sae_rise_time + T_SA_NS;
+        realtime committed = resolved + T_DICE_NS;
+        realtime stage1_done = committed + T_C1_NS;
+        realtime settled = stage1_done + T_C2_NS;
+
+        // uncovered: a data line read by both sense amplifiers, between precharge and SAE
+        if (node == "data_line") begin
+            if (floating && !sensing) data_line_struck = 1'b1;
+        end
+
+        // uncovered: one sense amplifier before it resolves, so the pair disagrees and the DICE keeps its word
+        else if (node == "sa_resolving") begin
+            if (sensing && now < resolved) pair_split = 1'b1;
+        end
+
+        // a resolved output or a DICE node: the DICE write waits for the transient, which ends before SAE falls
+        else if (node == "sa_output" || node == "dice_node") begin
+            if (sensing && now >= resolved && now < settled) delay_q(settled);
+        end
+
+        else if (node == "c1_output" || node == "c1_inner") begin
+            if (sensing && now >= committed && now < settled) delay_q(settled);
+        end
+
+        else if (node == "c2_inner") begin
+            if (sensing && now >= stage1_done && now < settled) delay_q(settled);
+        end
+
+        else $fatal(1, "no strike rule for node class %s", node);
+    endtask
+
+    task automatic delay_q(input realtime settled);
+        q_release = settled + strike_delay_ns;
+        fork
+            begin
+                #(q_release - $realtime);
+                -> released;
+            end
+        join_none
+    endtask
 
     // Q load energy
     logic [3:0] q_last = 4'bz;
