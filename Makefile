@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic signoff crossings mismatch strike-sweep clean
+.PHONY: all build layout layout-png readback test tcltest logic signoff crossings mismatch strike-sweep plots plots-test clean
 
 all: readback
 
@@ -92,6 +92,38 @@ strike-sweep: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
 	tclsh scripts/strikelog.tcl doc/strike_sweep_table.rst $$(for log in build/strike_sweep/spec/strike_sweep/*/run.log; do \
 	    run=$$(basename $$(dirname $$log)); echo "$${run%%_only*}=$$log"; done)
+
+# datasheet plots in doc/, and the strike-timeline script run on its test table
+PLOTS_CONFIG ?= signoff/vouchram.toml
+PLOT_CORNERS := tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C,sf_1p08V_m40C,fs_1p32V_125C
+WAVE_CORNERS := tt_1p20V_27C,ss_1p08V_125C
+comma := ,
+WAVES := 'v(clk)' 'v(xdut.sae)' 'v(xdut.xreadpath0.n0)' 'v(xdut.xreadpath0.n2)' 'v(xdut.xreadpath0.c1a)' 'v(q0)'
+
+plots: build plots-test
+	signoff sim -j 2 $(PLOTS_CONFIG) readwave --corner $(WAVE_CORNERS) --out build/plots/readwave
+	signoff sim -j 2 signoff/vouchram.toml penalty access --corner $(PLOT_CORNERS) --out build/plots/corners
+	@commit=$$(git describe --always --dirty); \
+	for corner in $(subst $(comma), ,$(WAVE_CORNERS)); do \
+	    run=build/plots/readwave/spec/readwave/$$corner; \
+	    fall=$$(sed -n 's/^tck_q0_fall_ns = //p' $$run/run.log); \
+	    rise=$$(sed -n 's/^tck_q0_rise_ns = //p' $$run/run.log); \
+	    [ -n "$$fall" ] && [ -n "$$rise" ] || { echo "plots: no tck_q0 figures in $$run/run.log"; exit 1; }; \
+	    tclsh scripts/rawdata.tcl $$run/readwave.raw build/plots/read_$$corner.dat $(WAVES) || exit 1; \
+	    caption="Read of bit 0 at $$corner: Q falls $$(printf %.2f $$fall) ns and rises $$(printf %.2f $$rise) ns after the CLK rise, CLK 2.0 ns high in 4.4 ns\nsignoff sim of bench/readwave.sp at commit $$commit, read path extracted from its layout"; \
+	    gnuplot -e "data='build/plots/read_$$corner.dat'; output='doc/read_$$corner.png'; caption=\"$$caption\"" doc/plots/readwave.gp || exit 1; \
+	    echo "doc/read_$$corner.png: $$(printf %.2f $$fall) ns fall, $$(printf %.2f $$rise) ns rise"; \
+	done; \
+	caption="Hardening penalty and access time at the five corners, Q loaded with 20 fF\nsignoff sim of bench/penalty.sp and bench/access.sp at commit $$commit, read path extracted from its layout"; \
+	gnuplot -e "values='build/plots/corners/spec/values.csv'; output='doc/penalty_access_corners.png'; caption=\"$$caption\"" doc/plots/corners.gp
+	cat build/plots/corners/spec/values.csv
+
+plots-test:
+	mkdir -p build/plots
+	gnuplot -e "table='tests/cases/strike_timeline.txt'; output='build/plots/strike_timeline_case.png'" doc/plots/strike_timeline.gp
+	@if gnuplot -e "table='tests/cases/strike_timeline_garbled.txt'; output='build/plots/strike_timeline_garbled.png'" doc/plots/strike_timeline.gp 2>/dev/null; then \
+	    echo "plots-test: the garbled strike table was plotted"; exit 1; fi
+	@echo "plots-test: strike timeline drawn from tests/cases/strike_timeline.txt, garbled table refused"
 
 clean:
 	rm -rf build
