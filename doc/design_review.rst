@@ -227,3 +227,43 @@ Cases found by the strike-time sweep and the crossings
      - The restoring PMOS of both port inverters was widened from 0.6 um to 1.0 um, and the reference latch's port inverter follows it. Seven attempts, among them a gated NMOS that lifts atb, are in doc/failures.rst.
      - the row strike_ports_cold (the sweep of atb and btb on ss_1p08V_125C at -40 C, in CI); make crossings; the sweep of atb and btb at tt and ss
      - before: 1 upset in the crossing's strike bench and 13 in 164 swept strikes (a72f5b3 and a0b5878); after (48dad53): no upset in the 164 swept strikes at ss_1p08V_m40C, at ss_1p08V_125C or at tt_1p20V_27C, and none in the crossings' strike benches; extracted penalty 184.5 ps at ss, 195.0 ps at ss with bcs passives
+
+Cases found by the model and the sequencer's flow
+-------------------------------------------------
+
+The model, the sequencer's benches and its flow add no block to the architecture, so they had no review of their own. These cases came up while they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result
+   * - 29
+     - In the cycle of the first read after reset, Q is driven for about 0.7 ns with the DICE's power-up content, because ctrl raises OE at the falling edge of that read, with SAE, and not at the next rising edge as the architecture has it.
+     - minor
+     - None yet. Q is right at the rising edge after the read, where it is sampled. Moving OE would move the first valid Q of the readback and needs a readback run at every corner.
+     - seq_bench (Q checked at the rising edge after each read, high impedance until the first read)
+     - open; seq_bench met, the early window seen in the model at tt
+   * - 30
+     - The stock flow's global-route step rewrote CLK with an even duty cycle, so SAE and OE paths from the falling edge were timed 400 ps late after it.
+     - serious for the slack rows
+     - flow/grt_clock.tcl restores the clock's waveform after that step.
+     - seq_flow, timing each library corner alone on the final database
+     - sequencer slack rows met
+   * - 31
+     - Hold slack at the fast library corner on the gated-clock outputs (CS, WE, PRE_N, WLEN) is the clock-gate and buffer delay less the tree's skew, and the flow cannot add delay there because these paths are part of the clock network.
+     - minor
+     - None needed while positive. It is the first figure that a change to the clock tree moves.
+     - row sequencer_hold_fast
+     - 22.4 ps (seq_flow)
+   * - 32
+     - The control bench's line loads are estimates, so its CLK-to-SAE time is 40 to 65 ps below the macro's, and the model reads out early.
+     - minor
+     - None. The model agrees with the transistors within 3% at all five corners, against the 10% allowed.
+     - row model_access at tt, ss and ff; make model-corners at sf and fs
+     - see doc/model.rst

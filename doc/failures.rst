@@ -221,3 +221,18 @@ Strike bench stopped on the schematic
 -------------------------------------
 
 A sweep of the strike bench with ``signoff sim --schematic`` at ss_1p08V_m40C stopped with ngspice exit code -11 before its first time step. The bench saves and strikes the flat node names of the extracted read path (``xread.xc1a_pe``), which the hierarchical schematic does not have. The run failed, as a check that cannot run must. Strike runs are made on the extracted read path only, and the port-inverter attempts above were screened by adding devices to a scratch copy of the deck, which then ran on the extracted read path.
+
+Clock waveform lost in the sequencer's flow
+-------------------------------------------
+
+The first run of flow/seq_flow.sh timed ctrl against a 2 ns high phase. The stock global-route step writes the clock again with an even duty cycle, so every constraint file from global routing on had the falling edge of CLK at 2 ns in place of 1.6 ns, and the paths of SAE and OE, which start at the falling edge, were timed 400 ps late. flow/grt_clock.tcl keeps the waveform before that step and puts it back after it.
+
+Planted bit-cell faults that the sense margin did not see
+---------------------------------------------------------
+
+The first two planted bit-cell faults left the row sense_margin met at ss_1p08V_125C (model_read, signoff sim). With both access devices at 0.26 um length, the differential at SAE fell from 226 mV to 206 mV, and with both pull-downs at 0.15 um it was 205 mV. The read current is set mostly by the access device in saturation, and the bit line has 0.85 ns to develop. The planted fault is now a decimal slip on one access device (1.3 um for 0.13 um), which gave 76 mV at ss, 166 mV at tt and no completed write at ss.
+
+Q shows the power-up word in the first read
+-------------------------------------------
+
+The model bench showed that Q is driven for about 0.7 ns with the DICE's power-up content in the cycle of the first read after reset (tt parameters). ctrl raises OE at the falling edge of that read, when SAE rises, so C2 drives Q before the DICE has taken the new word. The architecture has OE rise at the next rising edge. Q is right at the rising edge after the read, where it is sampled, and the sequencer bench, which checks it there, passes. ctrl is not changed, because moving OE to the rising edge would also move the first valid Q of the readback, and the change would need a readback run at every corner. The case stays open in doc/design_review.rst.

@@ -58,3 +58,14 @@ tclsh "$root/flow/figures.tcl" "$logs/5_2_route.json" "$work/slow.rpt" "$work/fa
 if [ "$status" -ne 0 ] && ! grep -q "ctrl_tb failed" "$work/final_netlist.log"; then
     fail "vvp stopped with status $status" "$work/final_netlist.log"
 fi
+
+# final netlist in the self-checking bench around the model, typical parameters
+cp "$root/model/params/tt_1p20V_27C.svh" "$work/vouchram_params.svh"
+iverilog -g2012 -I "$work" -o "$work/seq_final.vvp" "$root/bench/seq_tb.sv" "$root/model/vouchram.sv" \
+    "$results/6_final.v" "$kit_verilog/sg13g2_stdcell.v" "$kit_verilog/sg13g2_udp.v" > "$work/seq_iverilog.log" 2>&1 \
+    || fail "the final netlist did not compile with the model" "$work/seq_iverilog.log"
+vvp -n "$work/seq_final.vvp" > "$work/seq_final.log" 2>&1 || fail "the model bench stopped on the final netlist" "$work/seq_final.log"
+seq_failures=$(tclsh "$root/scripts/figure.tcl" "$work/seq_final.log" failures)
+seq_checks=$(tclsh "$root/scripts/figure.tcl" "$work/seq_final.log" checks)
+echo "final_netlist_seq_failures = $seq_failures"
+echo "final_netlist_seq_checks = $seq_checks"

@@ -69,9 +69,19 @@ Two commands set up and check a fresh machine, from the project's root with ../s
     make          # synthesises the sequencer, writes its transistor netlist, draws the read path, runs the readback at tt
     make test     # Tcl tests, then signoff run on every configuration in signoff/
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Yosys, Icarus Verilog and Tcl with tcllib. `make layout-png` also needs `$PYTHON_EXE` with its klayout module. `.ci/run` installs the Debian packages it uses and then calls `make test`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice with the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and Tcl with tcllib. `make layout-png` also needs `$PYTHON_EXE` with its klayout module, and `make plots` and `make strike-sweep` need gnuplot (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and then calls `make test`.
 
-Runs outside CI, recorded in doc/: `make crossings` (the block benches at the corners past the locked ones), `make mismatch` (penalty and strike with fixed-seed mismatch) and `make strike-sweep` (strike time swept through both reads at tt and ss). Each takes `JOBS=N` for the cores it may use.
+Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use:
+
+| Target | Run | Record |
+|---|---|---|
+| `make crossings` | the block benches at the corners past the locked ones | doc/crossings.rst |
+| `make mismatch` | penalty and strike with fixed-seed mismatch | doc/crossings.rst |
+| `make model-corners` | the model bench at all five corners, sf and fs included; writes model/params/ | doc/model.rst |
+| `make march CORNER=...` | March C- over the 64 words on ctrl and the model at one corner's parameters | doc/model.rst |
+| `make strike-sweep` | strike time swept through a read on the model at tt and ss, with the transistor strike bench's delay | doc/strike_sweep_model.rst |
+| `make strike-sweep-transistor` | strike time swept through both reads of the transistor strike bench at tt and ss | doc/strike_sweep.rst |
+| `make plots` | read waveforms at tt and ss, penalty and access time at the five corners | doc/*.png |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
 
@@ -81,10 +91,11 @@ Runs outside CI, recorded in doc/: `make crossings` (the block benches at the co
 |---|---|
 | spice/ | one block a file; vouchram.sp and array.sp are written by their generators in scripts/ |
 | rtl/ | the sequencer, ctrl.sv |
-| flow/ | the Yosys script that maps ctrl to sg13g2_stdcell |
+| model/ | the real-number model of the macro, vouchram.sv, and its parameters at the five corners in params/, written by `make model-corners` |
+| flow/ | the Yosys script that maps ctrl to sg13g2_stdcell for the transistor benches, and the OpenROAD flow of ctrl (seq_flow.sh with its configuration, constraints and report reader) |
 | layout/ | the Magic Tcl script that draws the read path, the spacing check and the layout picture |
-| bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
-| scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the netlister and the generators, each tested with tcltest in tests/ |
+| bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, the SystemVerilog benches around the model, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
+| scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the model bench, the raw-file reader, the netlister and the generators, each tested with tcltest in tests/ |
 | signoff/ | the two configurations (vouchram.toml for the macro, readpath.toml for the drawn read path), the copies of the locked limits and the pending list |
-| doc/ | design review table, failure notes, crossings and mismatch, strike sweep, run-time record and the layout picture |
+| doc/ | the datasheet, design review table, failure notes, model record, crossings and mismatch, strike sweeps, run-time record, plots (gnuplot scripts in doc/plots/) and the layout picture |
 | tests/ | tcltest files, tests/cases/, and the planted faults in tests/faults/ |
