@@ -162,7 +162,7 @@ strike-sweep: build
 	    vvp -n $(SWEEP)/$$corner.vvp +strike_delay_ps=$$delay +table=$(SWEEP)/$$corner.txt > $(SWEEP)/$$corner.log || exit 1; \
 	    echo "$$corner: strike_delay_ps = $$delay"; grep ' = ' $(SWEEP)/$$corner.log; \
 	    gnuplot -e "table='$(SWEEP)/$$corner.txt'; output='doc/strike_sweep_model_$$corner.png'; \
-	        caption='model strike sweep at $$corner, 100 fC, strike delay $$delay ps from the transistor strike bench (make strike-sweep)'" \
+	        caption=\"model at $$corner, 100 fC, late Q delayed $$(printf %.0f $$delay) ps (transistor strike bench), make strike-sweep\"" \
 	        doc/plots/strike_timeline.gp || exit 1; \
 	done
 

@@ -26,7 +26,7 @@ if (words(classes) == 0) {
 }
 place(class) = sum [i=1:words(classes)] (word(classes, i) eq class ? i : 0)
 
-set terminal pngcairo size 800,500 font "sans,10"
+set terminal pngcairo size 800,500 font "sans,10" noenhanced
 set output output
 set title caption noenhanced
 set xlabel "strike time (ns)"
