@@ -87,18 +87,36 @@ proc model::write_file {path text} {
     close $channel
 }
 
-proc model::simulate {name bench directory {overrides {}}} {
+# A run starts in the background and is read when it has ended, so the
+# transistor benches can run beside the block benches and the model.
+proc model::start {name bench directory {overrides {}}} {
     set deck [file join $directory $name.sp]
     write_file $deck [compose $bench $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $overrides]
     set log [file join $directory $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message (see $log)"
+    set status [file join $directory $name.status]
+    file delete $status
+    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $status &
+    return [list $name $log $status]
+}
+
+proc model::finish {run} {
+    lassign $run name log status
+    while {![file exists $status] || [file size $status] == 0} {
+        after 500
+    }
+    set code [string trim [read_text $status "exit status of $name"]]
+    if {$code ne "0"} {
+        error "ngspice failed on $name with exit status $code (see $log)"
     }
     set text [read_text $log "ngspice log"]
     if {[regexp -line {^.*(Error|error:).*$} $text line]} {
         error "ngspice reported an error on $name: $line"
     }
     return [figures $text]
+}
+
+proc model::simulate {name bench directory {overrides {}}} {
+    return [finish [start $name $bench $directory $overrides]]
 }
 
 # parameter file of the real-number model
@@ -173,6 +191,16 @@ proc model::main {} {
     set corner $::env(SIGNOFF_CORNER)
     set bench [file join $root bench]
 
+    # The read energy is specified at typical only, so the energy bench runs
+    # there alone, to keep CI within its time.
+    set typical [expr {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) eq "tt"}]
+
+    # transistor benches, in the background
+    set access_run [start access [file join $bench access.sp] $directory]
+    if {$typical} {
+        set energy_run [start energy [file join $bench energy.sp] $directory]
+    }
+
     # block benches
     set control [simulate control [file join $bench model_control.sp] $directory]
     require $control {t_wl_on_ns t_sae_on_ns w_sae_ns} "the control bench"
@@ -191,13 +219,10 @@ proc model::main {} {
     require $model_energy model_read_pj "the model on the energy pattern"
 
     # transistors
-    set access [simulate access [file join $bench access.sp] $directory]
+    set access [finish $access_run]
     require $access tck_q_ns "the access bench"
-    # The read energy is specified at typical only, so the energy bench runs
-    # there alone, to keep CI within its time.
-    set typical [expr {[info exists ::env(SIGNOFF_PROCESS)] && $::env(SIGNOFF_PROCESS) eq "tt"}]
     if {$typical} {
-        set energy [simulate energy [file join $bench energy.sp] $directory]
+        set energy [finish $energy_run]
         require $energy read_pj "the energy bench"
     }
 
