@@ -230,7 +230,7 @@ The first run of flow/seq_flow.sh timed ctrl against a 2 ns high phase. The stoc
 Planted bit-cell faults that the sense margin did not see
 ---------------------------------------------------------
 
-The first two planted bit-cell faults left the row sense_margin met at ss_1p08V_125C (model_read, signoff sim). With both access devices at 0.26 um length, the differential at SAE fell from 226 mV to 206 mV, and with both pull-downs at 0.15 um it was 205 mV. The read current is set mostly by the access device in saturation, and the bit line has 0.85 ns to develop. The planted fault is now a decimal slip on one access device (1.3 um for 0.13 um), which gave 76 mV at ss, 166 mV at tt and no completed write at ss.
+The first two planted bit-cell faults left the row sense_margin met at ss_1p08V_125C (model_read, signoff sim). With both access devices at 0.26 um length, the differential at SAE fell from 226 mV to 206 mV, and with both pull-downs at 0.15 um it was 205 mV. The read current is set mostly by the access device in saturation, and the bit line has 0.85 ns to develop. A decimal slip on the BL-side access device (1.3 um for 0.13 um) gave 76 mV at ss, but it also stopped the bench's write of a 0 at four corners, so signoff voided those runs instead of judging the figure. The planted fault is the same slip on the BLB-side device, which the write does not need. It gave 78 mV at ss_1p08V_125C and 175 mV at tt, and the row misses on its figure.
 
 Q shows the power-up word in the first read
 -------------------------------------------

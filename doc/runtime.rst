@@ -73,3 +73,30 @@ The CI run of commit 3d33e00 in a fresh clone beside the shared folder, with an 
      - 1,621 s
 
 The five readback runs start together and end within 25 to 29 minutes, so they set the length of the whole run. A second run of the same design, of commit 2026ae5 (comments and notes only), took 2,082 s for signoff/vouchram.toml and 2,105 s in all, 5 s over the 35 minutes allowed, so the CI time sits at its limit.
+
+Run with the model and the sequencer's flow
+-------------------------------------------
+
+The model bench (three corners), the sequencer's benches and flow, the sense-margin row and two more planted faults add about 20 core-minutes to a CI run. Three changes were made to hold the run near its time:
+
+- The strike bench lets its time step grow to 100 ps between edges, where it was held at its 20 ps print step. Two strike runs at tt started together gave 412 s with the new limit and 626 s with the old one, with no upset either way and the worst strike delay at 41 ps in place of 38 ps. The same change moved one marginal strike of the stretch row strike_200fc: at ss it now leaves a stale word (1 upset), where the 20 ps run gave none.
+- The model bench runs the energy bench only at typical, where the read energy is specified.
+- The model bench starts the access and energy benches in the background, beside its block benches and the model, so a model run takes about 4 minutes at its corner.
+
+signoff starts the rows in the order of the configuration, so the readback runs start first and the model's rows last. In the CI run of commit f4f19ad, in a fresh clone beside the shared folder with an empty HOME, on eight cores, signoff/readpath.toml took 20 s and signoff/vouchram.toml 2,303 s (spec check 2,260 s, planted faults 42 s), 2,334 s (38.9 minutes) in all. The readback runs took 31.5 minutes (ss) to 37.0 minutes (ff) beside the other benches, against 25 to 29 minutes in the run of 3d33e00 with the same readback deck. Every other bench ended before the last readback, so the readback alone sets the length of the run. The run is over the 35 minutes allowed, and the case stands in signoff/pending as ci-time. An earlier run of commit 6c2ef2e, whose model bench ran its transistor benches one after the other, took 2,571 s.
+
+.. list-table:: Times in the CI run of f4f19ad
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - readback, five corners at once
+     - 31.5 to 37.0 minutes each
+   * - strike, ten runs (two charges, five corners), three at a time beside the readback
+     - 7.5 to 10.1 minutes each
+   * - model, tt, ss and ff
+     - 3.3 to 4.1 minutes each
+   * - seq_flow
+     - under 1 minute
+   * - planted faults
+     - 42 s

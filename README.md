@@ -37,14 +37,14 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 3d33e00 beside the shared folder, with an empty HOME (8 cores, 2,039 s for signoff/vouchram.toml, 2,059 s in all). In every bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit f4f19ad beside the shared folder, with an empty HOME (8 cores, 2,303 s for signoff/vouchram.toml, 2,334 s in all). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | readback_typical | 0 bit errors | 0 at tt_1p20V_27C | extracted read path | met |
 | readback | 0 bit errors at every corner | 0 at all five corners | extracted read path | met |
 | strike (100 fC) | 0 upsets | 0 at all five corners, 296 strikes each | extracted read path | met |
-| strike_200fc (stretch) | 0 upsets | 1 at sf, 0 at tt, ss, ff and fs | extracted read path | stretch, unmet |
+| strike_200fc (stretch) | 0 upsets | 1 at ss, 1 at sf, 0 at tt, ff and fs | extracted read path | stretch, unmet |
 | access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.31 ns, CLK high 2.0 ns, CLK fall to SAE 0.67 ns | extracted read path | met |
 | hardening_penalty | 200 ps at every corner | 184.5 ps at ss, 153.2 at sf, 117.0 at tt, 111.1 at fs, 80.9 at ff | extracted read path | met |
 | offset_sa_a | 15 mV sigma | 11.4 mV, 50 samples at tt | schematic | met |
@@ -53,12 +53,17 @@ The figures below come from the CI run of `.ci/run` in a fresh clone of commit 3
 | standby_leakage | 0.5 uA at tt, 27 C | 0.048 uA | extracted read path | met |
 | standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 7.96 uA | extracted read path | stretch, unmet |
 | pair_spacing | at least 4 um | 23.0 um (C1a and C1b outputs) | layout | met |
+| model_access | 10% at tt, ss and ff | 2.72% at ss, 1.92% at tt, 1.32% at ff (model 3.220 ns against 3.310 ns at ss) | model against extracted read path | met |
+| sequencer_bench | 0 failures | 0 in 63,455 checks | Icarus, RTL and model | met |
+| sequencer_reset | 0 unknown outputs | 0 in 1,156 checks | Icarus, RTL and mapped netlist | met |
+| sequencer_routing | 0 violations | 0 | OpenROAD flow | met |
+| sequencer setup slack, slow and fast | at least 0 ns | 0.748 ns and 1.069 ns | OpenROAD flow, 5% derate | met |
+| sequencer hold slack, slow and fast | at least 0 ns | 0.127 ns and 0.022 ns | OpenROAD flow, 5% derate | met |
 | strike_ports_cold (the project's row) | 0 upsets | 0 in 164 strikes on atb and btb, ss_1p08V_125C at -40 C | extracted read path | met |
+| sense_margin (the project's row) | at least 150 mV | 226 mV at ss, 275 at sf, 423 at tt, 538 at fs, 762 at ff | extracted read path | met |
 | hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 184.5 ps at ss, 117.1 at tt, 80.9 at ff; DRC 0 errors, LVS match of 104 devices and 7 ports | extracted | SIGNOFF PASS |
-| model_access | 10% | none, the model is not built | | in signoff/pending |
-| sequencer bench, reset, routing and slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none, not built as signoff benches | | in signoff/pending |
 
-The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 532 ps (ss, a stage-1 output struck while Q moved), a hold strike delayed the next read by at most 36 ps (ss), the least Q margin at the due time was 507 mV (ss), and the DICE committed at least 74 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss), 13.6 times the offset sigma of SA_A. The planted narrow DICE ports raised the penalty to 1,001 ps at ss, and the planted layout fault brought a redundant pair to 2.54 um, so both were caught. The drawn read path is 1,371 um2. The Tcl tests give 144 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
+The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 539 ps (ss), a hold strike delayed the next read by at most 38 ps (ss), the least Q margin at the due time was 500 mV (ss), and the DICE committed at least 119 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss). All four planted faults were caught: narrow DICE ports (penalty 1,001 ps at ss), a redundant pair drawn close (2.54 um), SAE firing on writes (3,804 failures of the sequencer bench) and a long bit-cell access device (sense margin 78 mV at ss). The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The Tcl tests give 202 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist. CI took 38.9 minutes, over the 35 minutes allowed (doc/runtime.rst).
 
 Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch) and doc/strike_sweep.rst. Every row is met at the four crossings. The crossing ss, 1.08 V, -40 C once missed the strike row, and its case is now the row strike_ports_cold, run in CI.
 
