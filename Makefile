@@ -157,8 +157,7 @@ strike-sweep: build
 	for corner in $(STRIKE_CORNERS); do \
 	    delay=$$(tclsh scripts/figure.tcl $$(ls $(SWEEP)/transistor/spec/strike/$$corner*/run.log) strike_delay_ps) || exit 1; \
 	    $(MAKE) -s model-params CORNER=$$corner || exit 1; \
-	    iverilog -g2012 -I build/model -o $(SWEEP)/$$corner.vvp bench/strike_sweep_tb.sv model/vouchram.sv rtl/ctrl.sv $(KIT_VERILOG) 2>&1 \
-	        | grep -v 'sorry: ifnone'; \
+	    $(call COMPILE,$(SWEEP)/$$corner.vvp,-I build/model bench/strike_sweep_tb.sv model/vouchram.sv rtl/ctrl.sv) || exit 1; \
 	    vvp -n $(SWEEP)/$$corner.vvp +strike_delay_ps=$$delay +table=$(SWEEP)/$$corner.txt > $(SWEEP)/$$corner.log || exit 1; \
 	    echo "$$corner: strike_delay_ps = $$delay"; grep ' = ' $(SWEEP)/$$corner.log; \
 	    gnuplot -e "table='$(SWEEP)/$$corner.txt'; output='doc/strike_sweep_model_$$corner.png'; \
@@ -179,9 +178,8 @@ plots: build plots-test
 	@commit=$$(git describe --always --dirty); \
 	for corner in $(subst $(comma), ,$(WAVE_CORNERS)); do \
 	    run=build/plots/readwave/spec/readwave/$$corner; \
-	    fall=$$(sed -n 's/^tck_q0_fall_ns = //p' $$run/run.log); \
-	    rise=$$(sed -n 's/^tck_q0_rise_ns = //p' $$run/run.log); \
-	    [ -n "$$fall" ] && [ -n "$$rise" ] || { echo "plots: no tck_q0 figures in $$run/run.log"; exit 1; }; \
+	    fall=$$(tclsh scripts/figure.tcl $$run/run.log tck_q0_fall_ns) || exit 1; \
+	    rise=$$(tclsh scripts/figure.tcl $$run/run.log tck_q0_rise_ns) || exit 1; \
 	    tclsh scripts/rawdata.tcl $$run/readwave.raw build/plots/read_$$corner.dat $(WAVES) || exit 1; \
 	    caption="Read of bit 0 at $$corner: Q falls $$(printf %.2f $$fall) ns and rises $$(printf %.2f $$rise) ns after the CLK rise, CLK 2.0 ns high in 4.4 ns\nsignoff sim of bench/readwave.sp at commit $$commit, read path extracted from its layout"; \
 	    gnuplot -e "data='build/plots/read_$$corner.dat'; output='doc/read_$$corner.png'; caption=\"$$caption\"" doc/plots/readwave.gp || exit 1; \

@@ -85,12 +85,8 @@ module seq_reset_tb;
         D = 4'bx;
     endtask
 
-    initial begin
-        // power-up with every flip-flop unknown, reset asserted in the low phase
-        #1.0 RST_N = 1'b0;
-        repeat (3) @(posedge CLK);
-
-        // release, the synchroniser's two edges, then accesses
+    // release in the low phase with the inputs idle
+    task automatic release_reset();
         @(negedge CLK) #0.5;
         RST_N = 1'b1;
         CEN = 1'b1;
@@ -98,6 +94,15 @@ module seq_reset_tb;
         A = 6'd0;
         D = 4'd0;
         repeat (2) @(posedge CLK);
+    endtask
+
+    initial begin
+        // power-up with every flip-flop unknown, reset asserted in the low phase
+        #1.0 RST_N = 1'b0;
+        repeat (3) @(posedge CLK);
+
+        // release, the synchroniser's two edges, then accesses
+        release_reset();
         access(1'b0, 1'b0, 6'd13, 4'ha);
         access(1'b0, 1'b1, 6'd13, 4'h0);
         access(1'b1, 1'b1, 6'd0, 4'h0);
@@ -108,13 +113,7 @@ module seq_reset_tb;
         #0.5 RST_N = 1'b0;
         hold_unknown();
         repeat (2) @(posedge CLK);
-        @(negedge CLK) #0.5;
-        RST_N = 1'b1;
-        CEN = 1'b1;
-        WEN = 1'b1;
-        A = 6'd0;
-        D = 4'd0;
-        repeat (2) @(posedge CLK);
+        release_reset();
         access(1'b0, 1'b1, 6'd50, 4'h0);
         access(1'b0, 1'b0, 6'd7, 4'h5);
         access(1'b1, 1'b1, 6'd0, 4'h0);

@@ -66,7 +66,12 @@ module vouchram_model (
     logic        writing = 1'b0;
     logic [3:0]  write_data;
 
-    always @(posedge WLEN) wlen_rise_time = $realtime;
+    // a new access: its start, and no strike carried over from the last one
+    always @(posedge WLEN) begin
+        wlen_rise_time = $realtime;
+        data_line_struck = 1'b0;
+        pair_split = 1'b0;
+    end
 
     always @(row_enable)
         word_line_on <= #(row_enable ? T_WL_ON_NS : T_WL_OFF_NS) row_enable;
@@ -158,11 +163,6 @@ module vouchram_model (
     // Strikes of one bench charge, one node class at a time. Each rule's
     // window follows this access's own events, and a late Q moves by the
     // worst delay that the transistor strike bench found (strike_delay_ns).
-    always @(posedge WLEN) begin
-        data_line_struck = 1'b0;
-        pair_split = 1'b0;
-    end
-
     task automatic strike(input string node);
         realtime now = $realtime;
         bit      sensing = sae_rise_time > wlen_rise_time;

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # model parameter, bench figure and unit
+    # model parameter and the block-bench figure it takes
     variable parameters {
         T_PRE_OFF_NS t_pre_off_ns
         T_WL_ON_NS t_wl_on_ns
