@@ -105,7 +105,7 @@ The read waveforms (CLK, SAE, N0, N2, C1a and Q of bit 0) come from bench/readwa
 Specification figures
 ---------------------
 
-Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` in a fresh clone, ``signoff run signoff/vouchram.toml``). In every transistor bench of the macro the read path is the one extracted from its layout, with 190 fF of wiring, and the rest is schematic with estimated wire loads. The sequencer is simulated as its Yosys-mapped kit cells. The margin is the distance to the limit, so a negative margin is a miss.
+Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` in a fresh clone, ``signoff run signoff/vouchram.toml``). The CI run of commit 0719df0 gave the same figures. In every transistor bench of the macro the read path is the one extracted from its layout, with 190 fF of wiring, and the rest is schematic with estimated wire loads. The sequencer is simulated as its Yosys-mapped kit cells. The margin is the distance to the limit, so a negative margin is a miss.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` 
      - 0
      - tt, ss, ff, sf, fs
      - 0, 1, 0, 1, 0
-     - missed at ss and sf
+     - missed at sf; the ss upset is an error of the bench (doc/failures.rst)
      - transistors, extracted read path
    * - access_time
      - 4.0 ns
@@ -252,7 +252,7 @@ The block benches were run once at four corners past the locked ones (ss at -40 
 Strike hardening
 ----------------
 
-A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output leaves the next stage holding. In the transistor strike bench such a strike delays Q by at most 539 ps (ss) and never upsets it at 100 fC. At 200 fC (a stretch row) one strike in 296 leaves a stale word at ss and one at sf.
+A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output leaves the next stage holding. In the transistor strike bench such a strike delays Q by at most 539 ps (ss) and never upsets it at 100 fC. At 200 fC (a stretch row) one strike in 296 leaves a stale word at sf. The bench also counts one upset at ss, where Q is right 205 mV inside VDD/2 when due but its crossing is placed after the due time by the first time point past it, an error of the bench that doc/failures.rst describes.
 
 The data lines and one sense amplifier before it resolves are not covered. ``make strike-sweep`` sweeps a strike through a whole read on the model (doc/strike_sweep_model.rst), with rule windows from the block benches and the strike delay from the transistor strike bench. A strike on a data line upsets the read from precharge off until SAE, and one on a single resolving sense amplifier leaves the old word, which gives an uncovered window of 2,225 ps at tt and 2,370 ps at ss in a 4.4 ns read cycle with CLK 2.0 ns high. No strike on a covered node upset the model.
 

@@ -236,3 +236,8 @@ Q shows the power-up word in the first read
 -------------------------------------------
 
 The model bench showed that Q is driven for about 0.7 ns with the DICE's power-up content in the cycle of the first read after reset (tt parameters). ctrl raises OE at the falling edge of that read, when SAE rises, so C2 drives Q before the DICE has taken the new word. The architecture has OE rise at the next rising edge. Q is right at the rising edge after the read, where it is sampled, and the sequencer bench, which checks it there, passes. ctrl is not changed, because moving OE to the rising edge would also move the first valid Q of the readback, and the change would need a readback run at every corner. The case stays open in doc/design_review.rst.
+
+Stretch strike judged by a sample after its due time
+----------------------------------------------------
+
+With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The fix is to place each crossing in its window by its interpolated time. It is not made yet, so the stretch row still prints 1 at ss. The upset at sf (a strike on atb that leaves a stale word) is real, as before.

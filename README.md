@@ -37,14 +37,14 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit f4f19ad beside the shared folder, with an empty HOME (8 cores, 2,303 s for signoff/vouchram.toml, 2,334 s in all). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit f4f19ad beside the shared folder, with an empty HOME (8 cores, 2,303 s for signoff/vouchram.toml, 2,334 s in all). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner. A second CI run, of commit 0719df0 (a tidier reset test, Makefile targets outside CI and one merged block of the model), gave the same figures in 2,306 s.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | readback_typical | 0 bit errors | 0 at tt_1p20V_27C | extracted read path | met |
 | readback | 0 bit errors at every corner | 0 at all five corners | extracted read path | met |
 | strike (100 fC) | 0 upsets | 0 at all five corners, 296 strikes each | extracted read path | met |
-| strike_200fc (stretch) | 0 upsets | 1 at ss, 1 at sf, 0 at tt, ff and fs | extracted read path | stretch, unmet |
+| strike_200fc (stretch) | 0 upsets | 1 at ss (an error of the bench's crossing window, doc/failures.rst), 1 at sf, 0 at tt, ff and fs | extracted read path | stretch, unmet |
 | access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.31 ns, CLK high 2.0 ns, CLK fall to SAE 0.67 ns | extracted read path | met |
 | hardening_penalty | 200 ps at every corner | 184.5 ps at ss, 153.2 at sf, 117.0 at tt, 111.1 at fs, 80.9 at ff | extracted read path | met |
 | offset_sa_a | 15 mV sigma | 11.4 mV, 50 samples at tt | schematic | met |
