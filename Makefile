@@ -118,7 +118,7 @@ signoff: build
 
 # runs outside CI, recorded in doc/
 CROSSINGS := ss_1p08V_m40C,ff_1p08V_125C,ss_1p08V_125C_bcs,ff_1p32V_m40C_wcs
-SWEEP_NODES := 1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32,33
+SWEEP_NODES := n0,n1,n2,n3,xdice_atb,xdice_btb,c1a,c1ak,c1b,c1bk,oeba,oebb,oebq,xc1a_pe,xc1a_pa,xc1a_ne,xc1a_na,xc1b_pe,xc1b_pa,xc1b_ne,xc1b_na,xc2_pe,xc2_pa,xc2_ne,xc2_na,xkq_pe,xkq_pa,xkq_ne,xkq_na,at,af,bt,bf,xsaa_x,xsaa_xb,xsab_x,xsab_xb
 JOBS ?= 4
 
 # a missed row here is a result to record, so every run goes on after one

@@ -1,13 +1,14 @@
 Strike on the hardened read path
-.param cq=20f qstrike=100f only=0
+.param cq=20f qstrike=100f only=0 latchstep=75p
 
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
 
 * clock, 2.0 ns high in a 4.4 ns period, and the read gate it samples
+* The third rising edge is where the DICE must hold the second read's word again.
 * CLK starts high for 0.2 ns, so the clock gate powers up transparent and takes its gate low.
-vclk clk_s 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.95n {vdd} 1.05n 0 2.95n 0 3.05n {vdd} 5.35n {vdd} 5.45n 0 7.35n 0 7.45n {vdd})
+vclk clk_s 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.95n {vdd} 1.05n 0 2.95n 0 3.05n {vdd} 5.35n {vdd} 5.45n 0 7.35n 0 7.45n {vdd} 9.75n {vdd} 9.85n 0)
 vread read_s 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 xdclk clk clk_s vdd vss sg13g2_inv_1
 xdread read read_s vdd vss sg13g2_inv_1
@@ -67,74 +68,51 @@ xcdlb dlb vss cparasitic c=5f
 xread dl dlb sae oe q vdd vss readpath
 xcq q vss cparasitic c={cq}
 
-* strike sources, idle until altered, numbered in the order of the node list below
+* strike sources, idle until altered, one instance for each name in the list of the .control block
 * Inner nodes take the names of the extracted read path (x1/n becomes x1_n), which every row simulates.
-is0_1 xread.n0 0 exp(0 0 1n 50p 1n 250p)
-is1_1 xread.n0 0 exp(0 0 5n 50p 5n 250p)
-is0_2 xread.n1 0 exp(0 0 1n 50p 1n 250p)
-is1_2 xread.n1 0 exp(0 0 5n 50p 5n 250p)
-is0_3 xread.n2 0 exp(0 0 1n 50p 1n 250p)
-is1_3 xread.n2 0 exp(0 0 5n 50p 5n 250p)
-is0_4 xread.n3 0 exp(0 0 1n 50p 1n 250p)
-is1_4 xread.n3 0 exp(0 0 5n 50p 5n 250p)
-is0_5 xread.xdice_atb 0 exp(0 0 1n 50p 1n 250p)
-is1_5 xread.xdice_atb 0 exp(0 0 5n 50p 5n 250p)
-is0_6 xread.xdice_btb 0 exp(0 0 1n 50p 1n 250p)
-is1_6 xread.xdice_btb 0 exp(0 0 5n 50p 5n 250p)
-is0_7 xread.at 0 exp(0 0 1n 50p 1n 250p)
-is1_7 xread.at 0 exp(0 0 5n 50p 5n 250p)
-is0_8 xread.af 0 exp(0 0 1n 50p 1n 250p)
-is1_8 xread.af 0 exp(0 0 5n 50p 5n 250p)
-is0_9 xread.bt 0 exp(0 0 1n 50p 1n 250p)
-is1_9 xread.bt 0 exp(0 0 5n 50p 5n 250p)
-is0_10 xread.bf 0 exp(0 0 1n 50p 1n 250p)
-is1_10 xread.bf 0 exp(0 0 5n 50p 5n 250p)
-is0_11 xread.c1a 0 exp(0 0 1n 50p 1n 250p)
-is1_11 xread.c1a 0 exp(0 0 5n 50p 5n 250p)
-is0_12 xread.c1ak 0 exp(0 0 1n 50p 1n 250p)
-is1_12 xread.c1ak 0 exp(0 0 5n 50p 5n 250p)
-is0_13 xread.c1b 0 exp(0 0 1n 50p 1n 250p)
-is1_13 xread.c1b 0 exp(0 0 5n 50p 5n 250p)
-is0_14 xread.c1bk 0 exp(0 0 1n 50p 1n 250p)
-is1_14 xread.c1bk 0 exp(0 0 5n 50p 5n 250p)
-is0_15 xread.oeba 0 exp(0 0 1n 50p 1n 250p)
-is1_15 xread.oeba 0 exp(0 0 5n 50p 5n 250p)
-is0_16 xread.oebb 0 exp(0 0 1n 50p 1n 250p)
-is1_16 xread.oebb 0 exp(0 0 5n 50p 5n 250p)
-is0_17 xread.oebq 0 exp(0 0 1n 50p 1n 250p)
-is1_17 xread.oebq 0 exp(0 0 5n 50p 5n 250p)
-is0_18 xread.xc1a_pe 0 exp(0 0 1n 50p 1n 250p)
-is1_18 xread.xc1a_pe 0 exp(0 0 5n 50p 5n 250p)
-is0_19 xread.xc1a_pa 0 exp(0 0 1n 50p 1n 250p)
-is1_19 xread.xc1a_pa 0 exp(0 0 5n 50p 5n 250p)
-is0_20 xread.xc1a_ne 0 exp(0 0 1n 50p 1n 250p)
-is1_20 xread.xc1a_ne 0 exp(0 0 5n 50p 5n 250p)
-is0_21 xread.xc1a_na 0 exp(0 0 1n 50p 1n 250p)
-is1_21 xread.xc1a_na 0 exp(0 0 5n 50p 5n 250p)
-is0_22 xread.xc1b_pe 0 exp(0 0 1n 50p 1n 250p)
-is1_22 xread.xc1b_pe 0 exp(0 0 5n 50p 5n 250p)
-is0_23 xread.xc1b_pa 0 exp(0 0 1n 50p 1n 250p)
-is1_23 xread.xc1b_pa 0 exp(0 0 5n 50p 5n 250p)
-is0_24 xread.xc1b_ne 0 exp(0 0 1n 50p 1n 250p)
-is1_24 xread.xc1b_ne 0 exp(0 0 5n 50p 5n 250p)
-is0_25 xread.xc1b_na 0 exp(0 0 1n 50p 1n 250p)
-is1_25 xread.xc1b_na 0 exp(0 0 5n 50p 5n 250p)
-is0_26 xread.xc2_pe 0 exp(0 0 1n 50p 1n 250p)
-is1_26 xread.xc2_pe 0 exp(0 0 5n 50p 5n 250p)
-is0_27 xread.xc2_pa 0 exp(0 0 1n 50p 1n 250p)
-is1_27 xread.xc2_pa 0 exp(0 0 5n 50p 5n 250p)
-is0_28 xread.xc2_ne 0 exp(0 0 1n 50p 1n 250p)
-is1_28 xread.xc2_ne 0 exp(0 0 5n 50p 5n 250p)
-is0_29 xread.xc2_na 0 exp(0 0 1n 50p 1n 250p)
-is1_29 xread.xc2_na 0 exp(0 0 5n 50p 5n 250p)
-is0_30 xread.xkq_pe 0 exp(0 0 1n 50p 1n 250p)
-is1_30 xread.xkq_pe 0 exp(0 0 5n 50p 5n 250p)
-is0_31 xread.xkq_pa 0 exp(0 0 1n 50p 1n 250p)
-is1_31 xread.xkq_pa 0 exp(0 0 5n 50p 5n 250p)
-is0_32 xread.xkq_ne 0 exp(0 0 1n 50p 1n 250p)
-is1_32 xread.xkq_ne 0 exp(0 0 5n 50p 5n 250p)
-is0_33 xread.xkq_na 0 exp(0 0 1n 50p 1n 250p)
-is1_33 xread.xkq_na 0 exp(0 0 5n 50p 5n 250p)
+* The sweep's only names one node, through these codes, and the instance it picks carries acmag 1.
+.subckt strike node pick=0
+is0 node 0 dc 0 ac {pick} exp(0 0 1n 50p 1n 250p)
+is1 node 0 dc 0 ac {pick} exp(0 0 5n 50p 5n 250p)
+.ends
+.param n0=1 n1=2 n2=3 n3=4 xdice_atb=5 xdice_btb=6 at=7 af=8 bt=9 bf=10 c1a=11 c1ak=12 c1b=13 c1bk=14 oeba=15 oebb=16 oebq=17 xc1a_pe=18 xc1a_pa=19 xc1a_ne=20 xc1a_na=21 xc1b_pe=22 xc1b_pa=23 xc1b_ne=24 xc1b_na=25 xc2_pe=26 xc2_pa=27 xc2_ne=28 xc2_na=29 xkq_pe=30 xkq_pa=31 xkq_ne=32 xkq_na=33 xsaa_x=34 xsaa_xb=35 xsab_x=36 xsab_xb=37
+xs_n0 xread.n0 strike pick={only==n0}
+xs_n1 xread.n1 strike pick={only==n1}
+xs_n2 xread.n2 strike pick={only==n2}
+xs_n3 xread.n3 strike pick={only==n3}
+xs_xdice_atb xread.xdice_atb strike pick={only==xdice_atb}
+xs_xdice_btb xread.xdice_btb strike pick={only==xdice_btb}
+xs_at xread.at strike pick={only==at}
+xs_af xread.af strike pick={only==af}
+xs_bt xread.bt strike pick={only==bt}
+xs_bf xread.bf strike pick={only==bf}
+xs_c1a xread.c1a strike pick={only==c1a}
+xs_c1ak xread.c1ak strike pick={only==c1ak}
+xs_c1b xread.c1b strike pick={only==c1b}
+xs_c1bk xread.c1bk strike pick={only==c1bk}
+xs_oeba xread.oeba strike pick={only==oeba}
+xs_oebb xread.oebb strike pick={only==oebb}
+xs_oebq xread.oebq strike pick={only==oebq}
+xs_xc1a_pe xread.xc1a_pe strike pick={only==xc1a_pe}
+xs_xc1a_pa xread.xc1a_pa strike pick={only==xc1a_pa}
+xs_xc1a_ne xread.xc1a_ne strike pick={only==xc1a_ne}
+xs_xc1a_na xread.xc1a_na strike pick={only==xc1a_na}
+xs_xc1b_pe xread.xc1b_pe strike pick={only==xc1b_pe}
+xs_xc1b_pa xread.xc1b_pa strike pick={only==xc1b_pa}
+xs_xc1b_ne xread.xc1b_ne strike pick={only==xc1b_ne}
+xs_xc1b_na xread.xc1b_na strike pick={only==xc1b_na}
+xs_xc2_pe xread.xc2_pe strike pick={only==xc2_pe}
+xs_xc2_pa xread.xc2_pa strike pick={only==xc2_pa}
+xs_xc2_ne xread.xc2_ne strike pick={only==xc2_ne}
+xs_xc2_na xread.xc2_na strike pick={only==xc2_na}
+xs_xkq_pe xread.xkq_pe strike pick={only==xkq_pe}
+xs_xkq_pa xread.xkq_pa strike pick={only==xkq_pa}
+xs_xkq_ne xread.xkq_ne strike pick={only==xkq_ne}
+xs_xkq_na xread.xkq_na strike pick={only==xkq_na}
+xs_xsaa_x xread.xsaa_x strike pick={only==xsaa_x}
+xs_xsaa_xb xread.xsaa_xb strike pick={only==xsaa_xb}
+xs_xsab_x xread.xsab_x strike pick={only==xsab_x}
+xs_xsab_xb xread.xsab_xb strike pick={only==xsab_xb}
 
 * the read path starts holding a 0
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
@@ -162,25 +140,44 @@ is1_33 xread.xkq_na 0 exp(0 0 5n 50p 5n 250p)
 .csparam supply={vdd}
 .csparam only={only}
 .csparam ipeak={qstrike/200p}
-
-.save v(clk) v(sae) v(q) v(xread.n0) v(xread.n1) v(xread.n2) v(xread.n3) v(xread.xdice_atb) v(xread.xdice_btb) v(xread.at) v(xread.af) v(xread.bt) v(xread.bf) v(xread.c1a) v(xread.c1ak) v(xread.c1b) v(xread.c1bk) v(xread.oeba) v(xread.oebb) v(xread.oebq) v(xread.xc1a_pe) v(xread.xc1a_pa) v(xread.xc1a_ne) v(xread.xc1a_na) v(xread.xc1b_pe) v(xread.xc1b_pa) v(xread.xc1b_ne) v(xread.xc1b_na) v(xread.xc2_pe) v(xread.xc2_pa) v(xread.xc2_ne) v(xread.xc2_na) v(xread.xkq_pe) v(xread.xkq_pa) v(xread.xkq_ne) v(xread.xkq_na)
+.csparam latchstep={latchstep}
 
 .control
+* struck nodes under headings that choose their strike times
+set struck = ( edge n0 n1 n2 n3 xdice_atb xdice_btb c1a c1ak c1b c1bk oeba oebb oebq xc1a_pe xc1a_pa xc1a_ne xc1a_na xc1b_pe xc1b_pa xc1b_ne xc1b_na xc2_pe xc2_pa xc2_ne xc2_na xkq_pe xkq_pa xkq_ne xkq_na output_a at af output_b bt bf latch_a xsaa_x xsaa_xb latch_b xsab_x xsab_xb )
+set headings = ( edge output_a output_b latch_a latch_b )
+
+save v(clk) v(sae) v(q)
+foreach node $struck
+  set heading = 0
+  foreach name $headings
+    strcmp other $node $name
+    if $other = 0
+      set heading = 1
+    end
+  end
+  if $heading = 0
+    save v(xread.$node)
+  end
+end
+
 * Steps may grow to 100 ps between edges, which saves a third of the run time.
 * ngspice's error control still sets the step through every edge and strike.
 
 * reference read without a strike
-tran 20p 9.6n 0 100p
+tran 20p 10.2n 0 100p
 set reference = $curplot
 
 * read 1 raises q, read 2 lowers it, each due at the access-time limit after its rising edge
 meas tran edge1 when v(clk)=half rise=1
 meas tran edge2 when v(clk)=half rise=2
+meas tran edge3 when v(clk)=half rise=3
 let due1 = edge1 + 4.0n
 let due2 = edge2 + 4.0n
 meas tran sae1 when v(sae)=half rise=1
 meas tran sae2 when v(sae)=half rise=2
 meas tran saedown1 when v(sae)=half fall=1
+meas tran saedown2 when v(sae)=half fall=2
 let width = saedown1 - sae1
 let hold0 = 0.5n
 let hold1 = due1 + 0.1n
@@ -200,38 +197,49 @@ meas tran a90b when v(xread.af)=high rise=1
 meas tran b90b when v(xread.bf)=high rise=1
 
 * strike times in each read: hold, then q at 20, 50 and 80 percent, or a resolved output in 50 ps steps
-compose ce_a values $&hold0 $&q20a $&q50a $&q80a
-compose ce_b values $&hold1 $&q80b $&q50b $&q20b
-let a1 = a90a + 50p
-let a2 = a90a + 100p
-let a3 = a90a + 150p
-let a4 = a90a + 200p
-let a5 = a90a + 250p
-let a6 = a90a + 300p
-compose sa_a_a values $&hold0 $&a90a $&a1 $&a2 $&a3 $&a4 $&a5 $&a6
-let a1 = a90b + 50p
-let a2 = a90b + 100p
-let a3 = a90b + 150p
-let a4 = a90b + 200p
-let a5 = a90b + 250p
-let a6 = a90b + 300p
-compose sa_a_b values $&hold1 $&a90b $&a1 $&a2 $&a3 $&a4 $&a5 $&a6
-let a1 = b90a + 50p
-let a2 = b90a + 100p
-let a3 = b90a + 150p
-let a4 = b90a + 200p
-let a5 = b90a + 250p
-let a6 = b90a + 300p
-compose sa_b_a values $&hold0 $&b90a $&a1 $&a2 $&a3 $&a4 $&a5 $&a6
-let a1 = b90b + 50p
-let a2 = b90b + 100p
-let a3 = b90b + 150p
-let a4 = b90b + 200p
-let a5 = b90b + 250p
-let a6 = b90b + 300p
-compose sa_b_b values $&hold1 $&b90b $&a1 $&a2 $&a3 $&a4 $&a5 $&a6
+compose edge_a values $&hold0 $&q20a $&q50a $&q80a
+compose edge_b values $&hold1 $&q80b $&q50b $&q20b
+let steps = vector(7)*50p
+let output_a_a = unitvec(8)*a90a
+let output_a_b = unitvec(8)*a90b
+let output_b_a = unitvec(8)*b90a
+let output_b_b = unitvec(8)*b90b
+let output_a_a[0] = hold0
+let output_a_b[0] = hold1
+let output_b_a[0] = hold0
+let output_b_b[0] = hold1
+let k = 1
+while k < 8
+  let output_a_a[k] = a90a + steps[k-1]
+  let output_a_b[k] = a90b + steps[k-1]
+  let output_b_a[k] = b90a + steps[k-1]
+  let output_b_b[k] = b90b + steps[k-1]
+  let k = k + 1
+end
 
-* the sweep of strike time, when only names a node by its place in the list (row strike_ports_cold names atb and btb as 5 and 6): every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across q
+* A resolved latch flips only while its nodes still approach the rails and the DICE has not
+* committed, within about 150 ps of the output passing 90%. Steps of latchstep cover that span
+* against a strike whose current lasts about 300 ps. Once settled, the latch restores the same
+* current until SAE falls, so one strike 300 ps before SAE falls stands for the rest of the window.
+let settling = floor(150p/latchstep + 0.5) + 1
+let latch_a_a = unitvec(settling + 1)*a90a
+let latch_a_b = unitvec(settling + 1)*a90b
+let latch_b_a = unitvec(settling + 1)*b90a
+let latch_b_b = unitvec(settling + 1)*b90b
+let k = 0
+while k < settling
+  let latch_a_a[k] = a90a + k*latchstep
+  let latch_a_b[k] = a90b + k*latchstep
+  let latch_b_a[k] = b90a + k*latchstep
+  let latch_b_b[k] = b90b + k*latchstep
+  let k = k + 1
+end
+let latch_a_a[settling] = saedown1 - 300p
+let latch_a_b[settling] = saedown2 - 300p
+let latch_b_a[settling] = saedown1 - 300p
+let latch_b_b[settling] = saedown2 - 300p
+
+* the sweep of strike time, when only names one node: every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across q
 if only > 0
   let coarse = 30
   let sweep_a = vector(coarse + 11)*0
@@ -249,7 +257,7 @@ if only > 0
   end
 end
 
-* unstruck q crossings, the reference for delays
+* Each crossing of VDD/2 is placed in its read by its interpolated time.
 let above = v(q) gt half
 let points = length(above)
 let change = abs(above[1,points-1] - above[0,points-2])
@@ -258,8 +266,8 @@ let vq = v(q)
 let rise = vq[1,points-1] - vq[0,points-2]
 let interval = later - time[0,points-2]
 let cross = later - (vq[1,points-1] - half)*interval/(rise + 1 - change)
-let in_a = later le due1
-let in_b = (later gt due1)*(later le due2)
+let in_a = cross le due1
+let in_b = (cross gt due1)*(cross le due2)
 let ref_a = vecmax(cross*change*in_a)
 let ref_b = vecmax(cross*change*in_b)
 
@@ -267,12 +275,15 @@ set due1 = $&due1
 set due2 = $&due2
 set sae1 = $&sae1
 set sae2 = $&sae2
+set edge1 = $&edge1
+set edge2 = $&edge2
+set edge3 = $&edge3
 set ref_a = $&ref_a
 set ref_b = $&ref_b
 set hold0 = $&hold0
 set hold1 = $&hold1
-let index = 0
 let unreached = 0
+let unsettled = 0
 let upsets = 0
 let strikes = 0
 let worst_delay = 0
@@ -280,50 +291,74 @@ let worst_hold_delay = 0
 let worst_margin = supply
 let worst_commit = 0
 let worst_dip = 0
+let worst_settle = -1
+let worst_latch_settle = -1
 
-foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb xread.at xread.af xread.bt xread.bf xread.c1a xread.c1ak xread.c1b xread.c1bk xread.oeba xread.oebb xread.oebq xread.xc1a_pe xread.xc1a_pa xread.xc1a_ne xread.xc1a_na xread.xc1b_pe xread.xc1b_pa xread.xc1b_ne xread.xc1b_na xread.xc2_pe xread.xc2_pa xread.xc2_ne xread.xc2_na xread.xkq_pe xread.xkq_pa xread.xkq_ne xread.xkq_na
-  setplot $reference
-  let index = index + 1
-  let times_a = ce_a
-  let times_b = ce_b
-  if index > 6
-    if index < 9
-      let times_a = sa_a_a
-      let times_b = sa_a_b
-    end
-    if index > 8
-      if index < 11
-        let times_a = sa_b_a
-        let times_b = sa_b_b
-      end
+set heading = edge
+foreach node $struck
+  set heading_now = 0
+  foreach name $headings
+    strcmp other $node $name
+    if $other = 0
+      set heading = $node
+      set heading_now = 1
     end
   end
+  if $heading_now = 1
+    continue
+  end
+  setplot $reference
+  let times_a = {$heading}_a
+  let times_b = {$heading}_b
+  let cases = length(times_a)
+  let pick = -1
+  let pick = @i.xs_{$node}.is0[acmag]
   if only > 0
     let times_a = sweep_a
     let times_b = sweep_b
+    let cases = length(times_a)*pick
   end
-  let cases = length(times_a)
-  if only > 0
-    if only ne index
-      let cases = 0
-    end
+
+  * a name without its strike instance would strike nothing, so it stops the figures
+  if pick < 0
+    echo "error: xread.$node has no strike instance xs_$node"
+    let unreached = unreached + 1
+    let cases = 0
+  end
+  set holds = 1
+  strcmp other $heading latch_a
+  if $other = 0
+    set holds = 0
+  end
+  strcmp other $heading latch_b
+  if $other = 0
+    set holds = 0
+  end
+  set outputs = 0
+  strcmp other $heading output_a
+  if $other = 0
+    set outputs = 1
+  end
+  strcmp other $heading output_b
+  if $other = 0
+    set outputs = 1
   end
   let trial = 0
   while trial < cases
     setplot $reference
     let td0 = times_a[trial]
     let td1 = times_b[trial]
-    meas tran state0 find v($node) at=$&td0
-    meas tran state1 find v($node) at=$&td1
+    meas tran state0 find v(xread.$node) at=$&td0
+    meas tran state1 find v(xread.$node) at=$&td1
     let amp0 = (2*(state0 gt half) - 1)*ipeak
     let amp1 = (2*(state1 gt half) - 1)*ipeak
-    set source0 = is0_{$&index}
-    set source1 = is1_{$&index}
+    set source0 = i.xs_{$node}.is0
+    set source1 = i.xs_{$node}.is1
     set first = $&td0
     set second = $&td1
     alter $source0 exp = [ 0 $&amp0 $&td0 50p $&td0 250p ]
     alter $source1 exp = [ 0 $&amp1 $&td1 50p $&td1 250p ]
-    tran 20p 9.6n 0 100p
+    tran 20p 10.2n 0 100p
     set run = $curplot
 
     * wrong crossings, q at its due times, and a stale word
@@ -335,8 +370,8 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb
     let rise = vq[1,points-1] - vq[0,points-2]
     let interval = later - time[0,points-2]
     let cross = later - (vq[1,points-1] - half)*interval/(rise + 1 - change)
-    let in_a = later le $due1
-    let in_b = (later gt $due1)*(later le $due2)
+    let in_a = cross le $due1
+    let in_b = (cross gt $due1)*(cross le $due2)
     let crossings_a = mean(change*in_a)*(points - 1)
     let crossings_b = mean(change*in_b)*(points - 1)
     let delay = vecmax(cross*change*in_a) - $ref_a
@@ -389,46 +424,77 @@ foreach node xread.n0 xread.n1 xread.n2 xread.n3 xread.xdice_atb xread.xdice_btb
       let commit = commit2
     end
 
+    * dice settle, the first time point after the last one with any node off its word, from the next rising edge
+    let off_a = (v(xread.n0) lt half) | (v(xread.n2) lt half) | (v(xread.n1) gt half) | (v(xread.n3) gt half)
+    let off_b = (v(xread.n0) gt half) | (v(xread.n2) gt half) | (v(xread.n1) lt half) | (v(xread.n3) lt half)
+    let last_0 = vecmax(time*off_b*(time lt $sae1))
+    let last_a = vecmax(time*off_a*(time gt $sae1)*(time lt $sae2))
+    let last_b = vecmax(time*off_b*(time gt $sae2))
+    let settle = vecmin(time + (time le last_0)) - $edge1
+    let settle_a = vecmin(time + (time le last_a)) - $edge2
+    let settle_b = vecmin(time + (time le last_b)) - $edge3
+    if settle_a > settle
+      let settle = settle_a
+    end
+    if settle_b > settle
+      let settle = settle_b
+    end
+    let open = off_b[length(off_b) - 1]
+    let settle_ps = settle*1e12
+
     * a strike on a name outside the circuit drives a bare node far past any junction
-    meas tran peak max v($node) from=0 to=$due2
-    meas tran trough min v($node) from=0 to=$due2
+    meas tran peak max v(xread.$node) from=0 to=$due2
+    meas tran trough min v(xread.$node) from=0 to=$due2
     let outside = (peak gt 4*supply) | (trough lt -3*supply)
 
     set outside = $&outside
+    set open = $&open
     set wrong_a = $&wrong_a
     set wrong_b = $&wrong_b
     let late = delay*1e12
-    echo "strike on $node at $first and $second s: upsets $&wrong_a $&wrong_b, delay $&late ps"
+    echo "strike on xread.$node at $first and $second s: upsets $&wrong_a $&wrong_b, delay $&late ps"
+    echo "dice settled $&settle_ps ps from the next rising edge"
     set delay = $&delay
     set margin = $&margin
     set commit = $&commit
     set dip = $&dip
+    set settle = $&settle
+    if $open = 1
+      echo "DICE still off its word at the end of the run after the strike on xread.$node at $first and $second s"
+    end
     setplot $reference
     let upsets = upsets + $wrong_a + $wrong_b
     let unreached = unreached + $outside
+    let unsettled = unsettled + $open
     let strikes = strikes + 2
     if $delay > worst_delay
       let worst_delay = $delay
     end
-    if trial = 0
-      if $delay > worst_hold_delay
-        let worst_hold_delay = $delay
+    if $settle > worst_settle
+      let worst_settle = $settle
+    end
+    if $holds = 0
+      if $settle > worst_latch_settle
+        let worst_latch_settle = $settle
+      end
+    end
+    if $holds = 1
+      if trial = 0
+        if $delay > worst_hold_delay
+          let worst_hold_delay = $delay
+        end
+        if $dip > worst_dip
+          let worst_dip = $dip
+        end
       end
     end
     if $margin < worst_margin
       let worst_margin = $margin
     end
     * the commit margin is the sense-amplifier output strikes' own figure, since a struck DICE node delays its own crossing
-    if index > 6
-      if index < 11
-        if $commit > worst_commit
-          let worst_commit = $commit
-        end
-      end
-    end
-    if trial = 0
-      if $dip > worst_dip
-        let worst_dip = $dip
+    if $outputs = 1
+      if $commit > worst_commit
+        let worst_commit = $commit
       end
     end
     destroy $run
@@ -443,6 +509,8 @@ let hold_strike_delay_ps = worst_hold_delay*1e12
 let q_margin_due_mv = worst_margin*1000
 let dice_commit_margin_ps = (width - worst_commit)*1e12
 let hold_q_disturbance_mv = worst_dip*1000
+let dice_settle_ps = worst_settle*1e12
+let latch_strike_settle_ps = worst_latch_settle*1e12
 if unreached > 0
   echo "error: $&unreached strike runs reached no node of the read path, so no figure is printed"
 else
@@ -454,5 +522,10 @@ echo "hold_strike_delay_ps = $&hold_strike_delay_ps"
 echo "q_margin_due_mv = $&q_margin_due_mv"
 echo "dice_commit_margin_ps = $&dice_commit_margin_ps"
 echo "hold_q_disturbance_mv = $&hold_q_disturbance_mv"
+* A DICE still off its word when a run ends has its settle time cut at the end, so the figure is then a lower bound.
+echo "dice_settle_ps = $&dice_settle_ps"
+echo "latch_strike_settle_ps = $&latch_strike_settle_ps"
+echo "dice_unsettled_runs = $&unsettled"
+
 .endc
 .end
