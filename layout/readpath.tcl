@@ -2,10 +2,10 @@
 array set size {
     sa.xiso0   {1.0  0.13 1}
     sa.xiso1   {1.0  0.13 1}
-    sa.xn0     {1.6  0.32 1}
-    sa.xn1     {1.6  0.32 1}
-    sa.xp0     {1.0  0.5  1}
-    sa.xp1     {1.0  0.5  1}
+    sa.xn0     {3.9  0.13 2}
+    sa.xn1     {3.9  0.13 2}
+    sa.xp0     {3.85 0.13 2}
+    sa.xp1     {3.85 0.13 2}
     sa.xtail   {1.5  0.13 1}
     sa.xsaep   {0.8  0.13 1}
     sa.xsaen   {0.6  0.13 1}
@@ -66,16 +66,16 @@ proc sense_amplifier {prefix out outb} {
     set os ${prefix}_os
     return [list \
         ${prefix}_xiso0 p sa.xiso0 dl sae $x \
-        ${prefix}_xp0 p sa.xp0 $x $xb vdd \
-        ${prefix}_xp1 p sa.xp1 $xb $x vdd \
+        ${prefix}_xp0 p sa.xp0 vdd $xb $x \
+        ${prefix}_xp1 p sa.xp1 vdd $x $xb \
         ${prefix}_xiso1 p sa.xiso1 dlb sae $xb \
         ${prefix}_xsaep p sa.xsaep $saeb sae vdd \
         ${prefix}_xhead p sa.xhead $os $saeb vdd \
         ${prefix}_xop1 p sa.xop1 $outb $x $os \
         ${prefix}_xop0 p sa.xop0 $out $xb $os \
-        ${prefix}_xn0 n sa.xn0 $x $xb $tail \
+        ${prefix}_xn0 n sa.xn0 $tail $xb $x \
         ${prefix}_xtail n sa.xtail $tail sae vss \
-        ${prefix}_xn1 n sa.xn1 $xb $x $tail \
+        ${prefix}_xn1 n sa.xn1 $tail $x $xb \
         ${prefix}_xsaen n sa.xsaen $saeb sae vss \
         ${prefix}_xjos n sa.xjos $os vss vss \
         ${prefix}_xon1s n sa.xon1s $outb $saeb vss \
