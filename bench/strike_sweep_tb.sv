@@ -9,7 +9,7 @@ module strike_sweep_tb;
     localparam real STEP = 0.025;
     localparam int  STEPS = 176;
 
-    string classes [7] = '{"dice_node", "c1_output", "c1_inner", "c2_inner", "sa_output",
+    string classes [8] = '{"dice_node", "c1_output", "c1_inner", "c2_inner", "sa_output", "sa_latch",
                                       "data_line", "sa_resolving"};
 
     logic       CLK = 1'b0;

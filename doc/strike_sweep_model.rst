@@ -1,7 +1,7 @@
 Strike sweep on the model
 =========================
 
-``make strike-sweep`` sweeps the time of one 100 fC strike across a whole read cycle of the model, in 25 ps steps from the read's rising edge to the next one (4.4 ns, CLK 2.0 ns high, as in the transistor strike bench). Each of seven node classes is struck in a read that raises Q and in one that lowers it, with the DICE holding the opposite word, 352 strikes a class. bench/strike_sweep_tb.sv drives ctrl and the model and judges each strike as the strike row does: an upset is a wrong value of Q at any time or Q wrong 4.0 ns after the rising edge, a late read is a right Q that settles later than in the unstruck read, and everything else is held.
+``make strike-sweep`` sweeps the time of one 100 fC strike across a whole read cycle of the model, in 25 ps steps from the read's rising edge to the next one (4.4 ns, CLK 2.0 ns high, as in the transistor strike bench). Each of eight node classes is struck in a read that raises Q and in one that lowers it, with the DICE holding the opposite word, 352 strikes a class. bench/strike_sweep_tb.sv drives ctrl and the model and judges each strike as the strike row does: an upset is a wrong value of Q at any time or Q wrong 4.0 ns after the rising edge, a late read is a right Q that settles later than in the unstruck read, and everything else is held.
 
 The model decides what a strike does by the rules below. Their windows come from the model's own events at that corner, whose times are the block benches' figures (model/params/), and the delay of a late Q is the worst strike delay that the transistor strike bench found at the same corner, which the target runs first.
 
@@ -24,6 +24,10 @@ The model decides what a strike does by the rules below. Their windows come from
      - resolution until Q settles
      - late by the strike delay: the DICE write waits for the transient, or the next C-element holds
      - T_SA, T_DICE (commit time), T_C1 and T_C2; strike_delay_ps, and dice_commit_margin_ps positive in the transistor bench
+   * - resolved sense-amplifier latch node (x or xb)
+     - resolution until Q settles, while SAE is high
+     - late by the strike delay: the latch restores its node, so its outputs see a transient at most
+     - T_SA, T_DICE, T_C1, T_C2 and W_SAE; latch nodes struck from the 90% point to SAE falling in the transistor bench, with no upset and at most 2 ps of delay
    * - C1 output and inner node
      - DICE commit until Q settles
      - late by the strike delay: C2 holds while the stage-1 outputs disagree
@@ -42,7 +46,7 @@ The Q driver's own output node is not in the sweep, as it is not in the strike r
 Results
 -------
 
-The figures below come from ``make strike-sweep`` on the working tree of commit 4108181, with the model parameters of model/params/ and the strike bench on the extracted read path (signoff sim, 100 fC, 20 fF on Q). The strike bench gave 0 upsets at both corners, and a worst strike delay of 42.3 ps at tt and 539.2 ps at ss.
+The figures below come from the model steps of ``make strike-sweep``, run by hand on the working tree of commit 0c34949 with the model parameters of model/params/. The strike delays are those of the strike bench on the extracted read path of the same commit (signoff sim, 100 fC, 20 fF on Q), which gave 0 upsets at both corners and a worst strike delay of 42.5 ps at tt and 524.7 ps at ss.
 
 .. list-table:: Outcomes of 352 strikes a class
    :header-rows: 1
@@ -89,6 +93,13 @@ The figures below come from ``make strike-sweep`` on the working tree of commit 
      - 320
      - 32
      - 0
+   * - resolved sense-amplifier latch node
+     - 334
+     - 18
+     - 0
+     - 322
+     - 30
+     - 0
    * - data line
      - 184
      - 0
@@ -100,11 +111,11 @@ The figures below come from ``make strike-sweep`` on the working tree of commit 
      - 342
      - 0
      - 10
-     - 336
+     - 335
      - 0
-     - 16
+     - 17
 
-No strike on a covered node upset the model, and every late Q was right 4.0 ns after its rising edge (3.22 ns plus 539 ps at ss). The two uncovered classes are missed in every strike inside their windows:
+No strike on a covered node upset the model, and every late Q was right 4.0 ns after its rising edge (3.22 ns plus 525 ps at ss). The two uncovered classes are missed in every strike inside their windows:
 
 .. list-table:: Uncovered window of a read
    :header-rows: 1
@@ -120,7 +131,7 @@ No strike on a covered node upset the model, and every late Q was right 4.0 ns a
      - 2,147 ps (0.455 ns to 2.602 ns)
    * - one sense amplifier, struck strikes
      - 2,400 ps to 2,500 ps, 125 ps
-     - 2,625 ps to 2,800 ps, 200 ps
+     - 2,625 ps to 2,825 ps, 225 ps
    * - one sense amplifier, from the parameters
      - 123 ps
      - 223 ps

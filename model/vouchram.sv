@@ -187,6 +187,11 @@ module vouchram_model (
             if (sensing && now >= resolved && now < settled) delay_q(settled);
         end
 
+        // a resolved latch node: the latch restores it while SAE is high, so the outputs see a transient at most
+        else if (node == "sa_latch") begin
+            if (sensing && sae_rise_time > sae_fall_time && now >= resolved && now < settled) delay_q(settled);
+        end
+
         else if (node == "c1_output" || node == "c1_inner") begin
             if (sensing && now >= committed && now < settled) delay_q(settled);
         end
@@ -203,6 +208,8 @@ module vouchram_model (
         fork
             begin
                 #(q_release - $realtime);
+                // the wait is rounded to 1 ps, so the release takes the time it ends at
+                q_release = $realtime;
                 -> released;
             end
         join_none
