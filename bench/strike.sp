@@ -293,6 +293,7 @@ let worst_commit = 0
 let worst_dip = 0
 let worst_settle = -1
 let worst_latch_settle = -1
+let latch_runs = 0
 
 set heading = edge
 foreach node $struck
@@ -432,7 +433,12 @@ foreach node $struck
     let last_b = vecmax(time*off_b*(time gt $sae2))
     let settle = vecmin(time + (time le last_0)) - $edge1
     let settle_a = vecmin(time + (time le last_a)) - $edge2
-    let settle_b = vecmin(time + (time le last_b)) - $edge3
+    let settle_b = vecmin(time + (time le last_b))
+    let stop = time[length(time) - 1]
+    if settle_b > stop
+      let settle_b = stop
+    end
+    let settle_b = settle_b - $edge3
     if settle_a > settle
       let settle = settle_a
     end
@@ -474,6 +480,7 @@ foreach node $struck
       let worst_settle = $settle
     end
     if $holds = 0
+      let latch_runs = latch_runs + 1
       if $settle > worst_latch_settle
         let worst_latch_settle = $settle
       end
@@ -524,7 +531,9 @@ echo "dice_commit_margin_ps = $&dice_commit_margin_ps"
 echo "hold_q_disturbance_mv = $&hold_q_disturbance_mv"
 * A DICE still off its word when a run ends has its settle time cut at the end, so the figure is then a lower bound.
 echo "dice_settle_ps = $&dice_settle_ps"
-echo "latch_strike_settle_ps = $&latch_strike_settle_ps"
+if latch_runs > 0
+  echo "latch_strike_settle_ps = $&latch_strike_settle_ps"
+end
 echo "dice_unsettled_runs = $&unsettled"
 
 .endc
