@@ -271,13 +271,18 @@ let in_b = (cross gt due1)*(cross le due2)
 let ref_a = vecmax(cross*change*in_a)
 let ref_b = vecmax(cross*change*in_b)
 
+* the unstruck DICE has taken each word by these times, and no node is judged from SAE until then
+let off_a = (v(xread.n0) lt half) | (v(xread.n2) lt half) | (v(xread.n1) gt half) | (v(xread.n3) gt half)
+let off_b = (v(xread.n0) gt half) | (v(xread.n2) gt half) | (v(xread.n1) lt half) | (v(xread.n3) lt half)
+let taken1 = vecmax(time*off_a*(time gt sae1)*(time lt sae2))
+let taken2 = vecmax(time*off_b*(time gt sae2))
+set taken1 = $&taken1
+set taken2 = $&taken2
+
 set due1 = $&due1
 set due2 = $&due2
 set sae1 = $&sae1
 set sae2 = $&sae2
-set edge1 = $&edge1
-set edge2 = $&edge2
-set edge3 = $&edge3
 set ref_a = $&ref_a
 set ref_b = $&ref_b
 set hold0 = $&hold0
@@ -357,6 +362,44 @@ foreach node $struck
     set source1 = i.xs_{$node}.is1
     set first = $&td0
     set second = $&td1
+    let next0 = 2*edge3 - edge2
+    let next1 = 2*edge3 - edge2
+    if td0 < edge3
+      let next0 = edge3
+    end
+    if td0 < edge2
+      let next0 = edge2
+    end
+    if td0 < edge1
+      let next0 = edge1
+    end
+    if td1 < edge3
+      let next1 = edge3
+    end
+    if td1 < edge2
+      let next1 = edge2
+    end
+    set next0 = $&next0
+    set next1 = $&next1
+
+    * each strike is judged until the next strike or the next word written, whichever comes first
+    let end0 = td1
+    if sae1 > td0
+      if sae1 < end0
+        let end0 = sae1
+      end
+    end
+    if sae2 > td0
+      if sae2 < end0
+        let end0 = sae2
+      end
+    end
+    let end1 = 1
+    if sae2 > td1
+      let end1 = sae2
+    end
+    set end0 = $&end0
+    set end1 = $&end1
     alter $source0 exp = [ 0 $&amp0 $&td0 50p $&td0 250p ]
     alter $source1 exp = [ 0 $&amp1 $&td1 50p $&td1 250p ]
     tran 20p 10.2n 0 100p
@@ -425,27 +468,26 @@ foreach node $struck
       let commit = commit2
     end
 
-    * dice settle, the first time point after the last one with any node off its word, from the next rising edge
+    * dice settle after each strike, the first time point after the last one with any node off the word
+    * it must hold, from the next rising edge after the strike
     let off_a = (v(xread.n0) lt half) | (v(xread.n2) lt half) | (v(xread.n1) gt half) | (v(xread.n3) gt half)
     let off_b = (v(xread.n0) gt half) | (v(xread.n2) gt half) | (v(xread.n1) lt half) | (v(xread.n3) lt half)
-    let last_0 = vecmax(time*off_b*(time lt $sae1))
-    let last_a = vecmax(time*off_a*(time gt $sae1)*(time lt $sae2))
-    let last_b = vecmax(time*off_b*(time gt $sae2))
-    let settle = vecmin(time + (time le last_0)) - $edge1
-    let settle_a = vecmin(time + (time le last_a)) - $edge2
-    let settle_b = vecmin(time + (time le last_b))
+    let word1 = (time gt $sae1)*(time le $sae2)
+    let moving = (time gt $sae1)*(time le $taken1) + (time gt $sae2)*(time le $taken2)
+    let off = (off_b*(1 - word1) + off_a*word1)*(1 - moving)
     let stop = time[length(time) - 1]
-    if settle_b > stop
-      let settle_b = stop
+    let last0 = vecmax(time*off*(time ge $first)*(time lt $end0))
+    let last1 = vecmax(time*off*(time ge $second)*(time lt $end1))
+    let settle = vecmin(time + (time le last0)) - $next0
+    let settle1 = vecmin(time + (time le last1))
+    if settle1 > stop
+      let settle1 = stop
     end
-    let settle_b = settle_b - $edge3
-    if settle_a > settle
-      let settle = settle_a
+    let settle1 = settle1 - $next1
+    if settle1 > settle
+      let settle = settle1
     end
-    if settle_b > settle
-      let settle = settle_b
-    end
-    let open = off_b[length(off_b) - 1]
+    let open = off[length(off) - 1]
     let settle_ps = settle*1e12
 
     * a strike on a name outside the circuit drives a bare node far past any junction
