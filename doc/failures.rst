@@ -240,4 +240,28 @@ The model bench showed that Q is driven for about 0.7 ns with the DICE's power-u
 Stretch strike judged by a sample after its due time
 ----------------------------------------------------
 
-With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The fix is to place each crossing in its window by its interpolated time. It is not made yet, so the stretch row still prints 1 at ss. The upset at sf (a strike on atb that leaves a stale word) is real, as before.
+With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The bench now places each crossing in its window by its interpolated time. The stretch row has not been run again since. The upset at sf (a strike on atb that leaves a stale word) is real, as before.
+
+Sense-amplifier latch flipped after resolution
+----------------------------------------------
+
+The strike bench did not strike the sense amplifiers' latch nodes x and xb, which stay regenerative while SAE is high. With them added (struck at the output's 90% point, 75 ps and 150 ps after it, and 300 ps before SAE falls), the strike bench at ss_1p08V_125C on the extracted read path of commit 99a06f6 gave 2 upsets in 328 strikes (signoff sim). Both were strikes on xsaa_xb in the read that lowers Q, at the 90% point and 75 ps after it: the amplifier flipped, its port wrote the old value against the other port's new one, and the DICE kept the old word. A scratch copy of the same deck that struck the latch nodes every 25 ps up to 150 ps after the 90% point (stopped after 58 of its 64 strikes) found the read that lowers Q upset by every strike on xsaa_xb from the 90% point to 100 ps after it (5 strikes), and by none on xsaa_x and xsab_x.
+
+A resolved latch holds its nodes only with its own devices. At ss, 1.08 V, 125 C (a DC operating point of single devices) the 1.0/0.5 um latch PMOS gave 33 uA and the 1.6/0.32 um latch NMOS with the 1.5 um tail 0.17 mA, against the 0.27 mA peak of a 100 fC strike. The latch devices were redrawn short and wide at the same gate areas, so the threshold mismatch stays: NMOS 3.9/0.13 um and PMOS 3.85/0.13 um, two fingers each with the latch node on the shared middle stripe. They give 0.25 mA with the tail and 0.45 mA. A scratch copy of the extracted read path with these sizes gave no upset in 64 strikes on the four latch nodes every 25 ps at ss. Drawn and extracted, the strike bench gave no upset at any of the five corners (328 strikes each, signoff sim at commits 0c34949 and 09db309), and a latch-node strike moved Q by at most 2 ps (sf). With the latch nodes struck every 25 ps (latchstep=25e-12) at ss_1p08V_125C it gave no upset in 360 strikes, and the latch-node strikes moved Q by less than 0.01 ps. The tail and the SAE devices were not changed, so the SAE gate area stays at 1.27 um2 for each amplifier. Each latch node gained about 1.5 fF of wiring and 0.59 um2 of drain junction, and the overlap capacitance of devices 2.4 and 3.9 times wider. The price shows on the data lines, which carry the latch nodes until SAE rises: the sense margin at ss_1p08V_125C (model_read) fell from 226 mV (the CI run of f4f19ad, and a scratch copy of the run below with the extracted read path of 99a06f6) to 192 mV (signoff sim at commit 0c34949), still above 150 mV. The penalty at ss went from 184.5 ps to 187.7 ps (signoff/readpath.toml), and the offset sigma at tt over 50 samples is 8.0 mV for SA_A and 7.4 mV for SA_B (schematic), against 11.4 mV and 7.2 mV before.
+
+Scratch copies of model_read with the latch devices resized in the new extraction (wiring unchanged, junctions scaled with width) show where the capacitance sits. At 0.2 um length and the same gate areas (NMOS 2.6 um, PMOS 2.5 um) the margin was 206 mV, with only the NMOS at 0.2 um 200 mV, and with only the PMOS at 0.2 um 197 mV. The 2.5/0.2 um PMOS gives 0.18 mA at ss, below the strike's peak, and none of these was struck or drawn.
+
+Settle figure that voided the strike row
+----------------------------------------
+
+The first version of the strike bench's DICE settle figure printed an error line when any node was still off its word at the end of a run. At ss_1p08V_125C on the read path of commit 99a06f6 that was so after 11 strike runs, and signoff voided the whole run, so the strike row was not judged at all. The next version printed a settle time of 1e12 ps for such a run, because the search for the first time point after the last one off the word found none. The bench now cuts the settle time of such a run at the end of the run, so the figure is then a lower bound, and prints the count of such runs as dice_unsettled_runs.
+
+DICE nodes off their word after hold strikes
+--------------------------------------------
+
+The settle figure of the strike bench stays positive after the latch fix (signoff sim at commit 09db309): the DICE held its word on all four nodes again 1,904 ps after the next rising edge at ss_1p08V_125C, 1,564 ps at sf_1p08V_m40C, 1,178 ps at tt_1p20V_27C, 929 ps at fs_1p32V_125C and 463 ps at ff_1p32V_m40C. The worst cases are the hold strikes on N0 to N3, placed 0.55 ns and 0.3 ns before a rising edge, and a struck node recovers slowly through its 0.15 um and 0.3 um storage devices (see the note above on a struck DICE node). At ss a strike on N1 at Q's 80% point also left it off its word 316 ps after the next rising edge. Q kept its value in every case. The latch-node strikes alone leave the DICE settled at least 993 ps before the next rising edge at every corner. At ss_1p08V_125C taken to -40 C, the sweep of atb and btb (row strike_ports_cold, 164 strikes, no upset) left a DICE node off its word at the end of the run, 0.35 ns after the next rising edge, after 25 of the 41 runs on atb and 2 of the 41 on btb, all with the strike in the read that lowers Q. The storage devices were not changed.
+
+Model released a late Q early by rounding
+-----------------------------------------
+
+The model's strike sweep at tt, run by hand on commit 99a06f6 with a strike delay of 42.498 ps, counted 18 upsets for the DICE-node class where the same strikes had been late reads before. A late Q is released by an event that waits until q_release, and the wait is rounded to the 1 ps precision, so with a delay that was not a whole number of picoseconds the event could fire just before q_release, and the release test then kept the old word. The release now takes the time at which the wait ends.

@@ -83,6 +83,8 @@ The model bench (three corners), the sequencer's benches and flow, the sense-mar
 - The model bench runs the energy bench only at typical, where the read energy is specified.
 - The model bench starts the access and energy benches in the background, beside its block benches and the model, so a model run takes about 4 minutes at its corner.
 
+The strike bench's latch-node strikes add 16 runs to its 148, and its runs end at 10.2 ns in place of 9.6 ns so that the DICE settle figure reaches the third rising edge. The latch nodes are struck at four times a read, because a resolved latch restores a constant current once its nodes are at the rails (doc/failures.rst). Run with signoff sim at commit 0c34949, three at a time beside other simulations on the machine, the 100 fC runs took 7.4 minutes (ss) to 8.1 minutes (fs).
+
 signoff starts the rows in the order of the configuration, so the readback runs start first and the model's rows last. In the CI run of commit f4f19ad, in a fresh clone beside the shared folder with an empty HOME, on eight cores, signoff/readpath.toml took 20 s and signoff/vouchram.toml 2,303 s (spec check 2,260 s, planted faults 42 s), 2,334 s (38.9 minutes) in all. The readback runs took 31.5 minutes (ss) to 37.0 minutes (ff) beside the other benches, against 25 to 29 minutes in the run of 3d33e00 with the same readback deck. Every other bench ended before the last readback, so the readback alone sets the length of the run. The run is over the 35 minutes allowed, and the case stands in signoff/pending as ci-time. The CI run of commit 0719df0 took 2,306 s in all (signoff/vouchram.toml 2,281 s), with its readback runs at 30.7 to 36.7 minutes. An earlier run of commit 6c2ef2e, whose model bench ran its transistor benches one after the other, took 2,571 s.
 
 .. list-table:: Times in the CI run of f4f19ad

@@ -10,6 +10,8 @@ The whole sweep was run at commit 5bcc147: 5,412 strikes on 33 nodes at the two 
 
 The port inverter outputs atb and btb were swept again on the read path of commit 48dad53, with its 1.0 um restoring PMOS, at ss_1p08V_m40C, ss_1p08V_125C and tt_1p20V_27C: 164 strikes a corner and no upset. The worst delay that one of these strikes added to a read was 534 ps at ss_1p08V_m40C, 501 ps at ss_1p08V_125C and 139 ps at tt_1p20V_27C, from strikes during the read that lowers Q, which the read absorbs before it is due. With the 0.6 um PMOS the same sweep at ss_1p08V_m40C had found 13 upsets (doc/failures.rst), and the row strike_ports_cold now runs it in CI.
 
+The strike list has since gained the latch nodes x and xb of both sense amplifiers (37 nodes), and the sweep selects nodes by name. The whole sweep has not been run with them.
+
 The sweep covers neither the data lines nor one sense amplifier before it resolves. Those strikes are outside the specification's list and are left to the model's sweep, which is not built yet.
 
 Whole sweep at commit 5bcc147:
