@@ -50,106 +50,154 @@ array set size {
     clamp      {0.15 0.13 1}
 }
 
-# placement and routing pitches in um
-set device_gap 0.4
-set section_gap 0.6
+# floor plan in um
+# Rows are numbered from the top: 1 holds the sense-amplifier latches and
+# C1a, 2 the sense-amplifier outputs and C2, 3 the DICE halves and C1b. Side
+# a starts at x = 0.7 and side b is its mirror image about the middle.
+set width 33.81
+set side 0.7
+set c1 10.685
+set c2 8.8
+set tap_columns {0.0 8.1 25.41 33.51}
+# row: p-row edge, gate tracks
+array set rows {
+    1 {31.17 4}
+    2 {20.45 5}
+    3 {8.32 6}
+}
 set track_pitch 0.7
-set riser_pitch 0.5
-set channel_margin 0.4
 
-# block netlists: device, kind, size, drain, gate, source
-proc sense_amplifier {prefix out outb} {
-    set x ${prefix}_x
-    set xb ${prefix}_xb
-    set tail ${prefix}_tail
-    set saeb ${prefix}_saeb
-    set os ${prefix}_os
+# devices: row, name, kind, size, drain, gate, source, x, gate finger
+proc sense_amplifier {p out outb} {
     return [list \
-        ${prefix}_xiso0 p sa.xiso0 dl sae $x \
-        ${prefix}_xp0 p sa.xp0 $x $xb vdd \
-        ${prefix}_xp1 p sa.xp1 $xb $x vdd \
-        ${prefix}_xiso1 p sa.xiso1 dlb sae $xb \
-        ${prefix}_xsaep p sa.xsaep $saeb sae vdd \
-        ${prefix}_xhead p sa.xhead $os $saeb vdd \
-        ${prefix}_xop1 p sa.xop1 $outb $x $os \
-        ${prefix}_xop0 p sa.xop0 $out $xb $os \
-        ${prefix}_xn0 n sa.xn0 $x $xb $tail \
-        ${prefix}_xtail n sa.xtail $tail sae vss \
-        ${prefix}_xn1 n sa.xn1 $xb $x $tail \
-        ${prefix}_xsaen n sa.xsaen $saeb sae vss \
-        ${prefix}_xjos n sa.xjos $os vss vss \
-        ${prefix}_xon1s n sa.xon1s $outb $saeb vss \
-        ${prefix}_xon1 n sa.xon1 $outb $x vss \
-        ${prefix}_xon0 n sa.xon0 $out $xb vss \
-        ${prefix}_xon0s n sa.xon0s $out $saeb vss]
+        1 ${p}_xiso0 p sa.xiso0 dl sae ${p}_x 0.0 0 \
+        1 ${p}_xiso1 p sa.xiso1 dlb sae ${p}_xb 1.21 0 \
+        1 ${p}_xp0 p sa.xp0 ${p}_x ${p}_xb vdd 2.42 0 \
+        1 ${p}_xp1 p sa.xp1 ${p}_xb ${p}_x vdd 4.0 0 \
+        1 ${p}_xtail n sa.xtail ${p}_tail sae vss 1.21 0 \
+        1 ${p}_xn0 n sa.xn0 ${p}_x ${p}_xb ${p}_tail 2.51 0 \
+        1 ${p}_xn1 n sa.xn1 ${p}_xb ${p}_x ${p}_tail 4.09 0 \
+        2 ${p}_xsaep p sa.xsaep ${p}_saeb sae vdd 0.0 0 \
+        2 ${p}_xhead p sa.xhead ${p}_os ${p}_saeb vdd 1.97 1 \
+        2 ${p}_xop1 p sa.xop1 $outb ${p}_x ${p}_os 3.69 0 \
+        2 ${p}_xop0 p sa.xop0 $out ${p}_xb ${p}_os 4.9 0 \
+        2 ${p}_xsaen n sa.xsaen ${p}_saeb sae vss 0.0 0 \
+        2 ${p}_xjos n sa.xjos ${p}_os vss vss 1.21 0 \
+        2 ${p}_xon1s n sa.xon1s $outb ${p}_saeb vss 2.48 0 \
+        2 ${p}_xon1 n sa.xon1 $outb ${p}_x vss 3.69 0 \
+        2 ${p}_xon0 n sa.xon0 $out ${p}_xb vss 4.9 0 \
+        2 ${p}_xon0s n sa.xon0s $out ${p}_saeb vss 6.11 0]
 }
 
-proc dice_half {side true false node next previous other} {
-    set bar ${side}tb
+proc dice_half {s true false node next previous other} {
+    set bar ${s}tb
     return [list \
-        xdice_x${side}tp p dice.xtp $bar $true vdd \
-        xdice_xwp${side} p dice.xwp $node $bar vdd \
-        xdice_xp_$node p dice.xp $node $previous vdd \
-        xdice_xp_$next p dice.xp $next $node vdd \
-        xdice_x${side}tn n dice.xtn $bar $true vss \
-        xdice_xwn${side} n dice.xwn $node $false vss \
-        xdice_xn_$node n dice.xn $node $next vss \
-        xdice_xn_$next n dice.xn $next $other vss]
+        3 xdice_x${s}tp p dice.xtp $bar $true vdd 0.0 0 \
+        3 xdice_xwp$s p dice.xwp $node $bar vdd 1.21 0 \
+        3 xdice_xp_$node p dice.xp $node $previous vdd 2.93 0 \
+        3 xdice_xp_$next p dice.xp $next $node vdd 4.14 0 \
+        3 xdice_x${s}tn n dice.xtn $bar $true vss 0.0 0 \
+        3 xdice_xwn$s n dice.xwn $node $false vss 2.195 0 \
+        3 xdice_xn_$node n dice.xn $node $next vss 3.405 0 \
+        3 xdice_xn_$next n dice.xn $next $other vss 4.675 0]
 }
 
-# Each clamp stands across the channel from the stack node that it holds.
-proc c_element {prefix stage a b oeb y} {
-    foreach node {pe pa ne na} {
-        set $node ${prefix}_$node
-    }
+# The enable pair drives its gates from different fingers, to keep the two
+# gate stubs apart across the channel.
+proc c_element {row p stage a b oeb y} {
     return [list \
-        ${prefix}_xpe p $stage.xpe $pe $oeb vdd \
-        ${prefix}_xjne p clamp $ne vdd vdd \
-        ${prefix}_xpa p $stage.xpa $pa $a $pe \
-        ${prefix}_xjna p clamp $na vdd vdd \
-        ${prefix}_xpb p $stage.xpb $y $b $pa \
-        ${prefix}_xne n $stage.xne $ne oe vss \
-        ${prefix}_xjpe n clamp $pe vss vss \
-        ${prefix}_xna n $stage.xna $na $a $ne \
-        ${prefix}_xjpa n clamp $pa vss vss \
-        ${prefix}_xnb n $stage.xnb $y $b $na]
+        $row ${p}_xpe p $stage.xpe ${p}_pe $oeb vdd 1.21 0 \
+        $row ${p}_xjne p clamp ${p}_ne vdd vdd 3.95 0 \
+        $row ${p}_xpa p $stage.xpa ${p}_pa $a ${p}_pe 5.22 0 \
+        $row ${p}_xjna p clamp ${p}_na vdd vdd 6.94 0 \
+        $row ${p}_xpb p $stage.xpb $y $b ${p}_pa 8.21 0 \
+        $row ${p}_xne n $stage.xne ${p}_ne oe vss 1.21 3 \
+        $row ${p}_xjpe n clamp ${p}_pe vss vss 3.95 0 \
+        $row ${p}_xna n $stage.xna ${p}_na $a ${p}_ne 5.22 0 \
+        $row ${p}_xjpa n clamp ${p}_pa vss vss 6.43 0 \
+        $row ${p}_xnb n $stage.xnb $y $b ${p}_na 8.21 0]
 }
 
-proc oe_inverter {name out} {
-    return [list ${name}p p oe.p $out oe vdd ${name}n n oe.n $out oe vss]
+proc stage_one {row s a b} {
+    set y c1$s
+    return [concat [list \
+        $row xoe${s}p p oe.p oeb$s oe vdd 0.0 0 \
+        $row xoe${s}n n oe.n oeb$s oe vss 0.0 0] \
+        [c_element $row xc1$s c1 $a $b oeb$s $y] [list \
+        $row xk${s}1p p keep.p1 $y ${y}k vdd 9.93 0 \
+        $row xk${s}0p p keep.p0 ${y}k $y vdd 11.57 0 \
+        $row xk${s}1n n keep.n1 $y ${y}k vss 9.93 0 \
+        $row xk${s}0n n keep.n0 ${y}k $y vss 11.57 0]]
 }
 
-proc keeper {prefix node} {
+# the keeper c-element sits right of c2, its clamps first in the n row
+# to clear the enable pair
+proc stage_two {} {
     return [list \
-        ${prefix}1p p keep.p1 $node ${node}k vdd \
-        ${prefix}0p p keep.p0 ${node}k $node vdd \
-        ${prefix}1n n keep.n1 $node ${node}k vss \
-        ${prefix}0n n keep.n0 ${node}k $node vss]
+        2 xoeqp p oe.p oebq oe vdd 0.0 0 \
+        2 xoeqn n oe.n oebq oe vss 0.0 0 \
+        2 xc2_xpe p c2.xpe xc2_pe oebq vdd 1.21 0 \
+        2 xc2_xjne p clamp xc2_ne vdd vdd 4.46 0 \
+        2 xc2_xpa p c2.xpa xc2_pa c1a xc2_pe 5.73 0 \
+        2 xc2_xjna p clamp xc2_na vdd vdd 7.45 0 \
+        2 xc2_xpb p c2.xpb q c1b xc2_pa 8.72 0 \
+        2 xc2_xne n c2.xne xc2_ne oe vss 1.21 3 \
+        2 xc2_xjpe n clamp xc2_pe vss vss 3.95 0 \
+        2 xc2_xna n c2.xna xc2_na c1a xc2_ne 5.73 0 \
+        2 xc2_xjpa n clamp xc2_pa vss vss 7.45 0 \
+        2 xc2_xnb n c2.xnb q c1b xc2_na 8.72 0 \
+        2 xkq_xpe p kq.xpe xkq_pe oebq vdd 10.44 0 \
+        2 xkq_xjne p clamp xkq_ne vdd vdd 11.65 0 \
+        2 xkq_xpa p kq.xpa xkq_pa n1 xkq_pe 12.92 0 \
+        2 xkq_xjna p clamp xkq_na vdd vdd 14.13 0 \
+        2 xkq_xpb p kq.xpb q n3 xkq_pa 15.4 0 \
+        2 xkq_xjpe n clamp xkq_pe vss vss 10.44 0 \
+        2 xkq_xne n kq.xne xkq_ne oe vss 11.71 0 \
+        2 xkq_xna n kq.xna xkq_na n1 xkq_ne 12.92 0 \
+        2 xkq_xjpa n clamp xkq_pa vss vss 14.13 0 \
+        2 xkq_xnb n kq.xnb q n3 xkq_na 15.4 0]
 }
 
-# right-hand blocks face the Q driver
-proc mirror {devices} {
-    set mirrored {}
-    for {set index [expr {[llength $devices] - 6}]} {$index >= 0} {incr index -6} {
-        lappend mirrored {*}[lrange $devices $index [expr {$index + 5}]]
-    }
-    return $mirrored
-}
-
-# sections from left to right
-set sections [list \
-    saa [sense_amplifier xsaa at af] \
-    dicea [dice_half a at af n0 n1 n3 n2] \
-    c1a [concat [oe_inverter xoea oeba] [c_element xc1a c1 n0 n2 oeba c1a] [keeper xka c1a]] \
-    c2 [concat [oe_inverter xoeq oebq] [c_element xc2 c2 c1a c1b oebq q] [c_element xkq kq n1 n3 oebq q]] \
-    c1b [mirror [concat [oe_inverter xoeb oebb] [c_element xc1b c1 n2 n0 oebb c1b] [keeper xkb c1b]]] \
-    diceb [mirror [dice_half b bt bf n2 n3 n1 n0]] \
-    sab [mirror [sense_amplifier xsab bt bf]]]
+# blocks: origin, mirrored, devices
+set blocks [list \
+    $side 0 [sense_amplifier xsaa at af] \
+    $side 0 [dice_half a at af n0 n1 n3 n2] \
+    $side 1 [sense_amplifier xsab bt bf] \
+    $side 1 [dice_half b bt bf n2 n3 n1 n0] \
+    $c1 0 [stage_one 1 a n0 n2] \
+    $c2 0 [stage_two] \
+    $c1 0 [stage_one 3 b n2 n0]]
 
 set ports {dl dlb sae oe q vdd vss}
 set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
+    xsaa_x xsaa_xb xsab_x xsab_xb
     xc1a_pe xc1a_pa xc1a_ne xc1a_na xc1b_pe xc1b_pa xc1b_ne xc1b_na
     xc2_pe xc2_pa xc2_ne xc2_na xkq_pe xkq_pa xkq_ne xkq_na}
+
+# tracks: channel, net, index from the row edge or the top of the gate channel
+set tracks {
+    1.gate sae 0 1.gate n2 1 1.gate oeba 1 1.gate xsaa_xb 1 1.gate c1a 2 1.gate oe 2 1.gate xsaa_x 2 1.gate xsab_xb 2 1.gate c1ak 3 1.gate n0 3 1.gate xsab_x 3
+    1.nsd vss 0 1.nsd c1a 1 1.nsd c1ak 1 1.nsd oeba 1 1.nsd xc1a_ne 1 1.nsd xsaa_tail 1 1.nsd xsab_x 1 1.nsd xsab_xb 1 1.nsd xc1a_na 2 1.nsd xc1a_pe 2 1.nsd xsaa_x 2 1.nsd xsab_tail 2 1.nsd xc1a_pa 3 1.nsd xsaa_xb 3
+    1.psd vdd 0 1.psd dl 1 1.psd c1a 2 1.psd c1ak 2 1.psd oeba 2 1.psd xc1a_na 2 1.psd xc1a_pe 2 1.psd xsaa_x 2 1.psd xsab_xb 2 1.psd dlb 3 1.psd xc1a_ne 4 1.psd xc1a_pa 4 1.psd xsaa_xb 4 1.psd xsab_x 4
+    2.gate sae 0 2.gate n1 1 2.gate n3 1 2.gate oe 1 2.gate xsaa_saeb 1 2.gate xsab_x 1 2.gate xsab_xb 1 2.gate oebq 2 2.gate xsaa_x 2 2.gate xsaa_xb 2 2.gate xsab_saeb 2 2.gate c1a 3 2.gate c1b 4
+    2.nsd vss 0 2.nsd at 1 2.nsd bf 1 2.nsd bt 1 2.nsd oebq 1 2.nsd xc2_pe 1 2.nsd xkq_na 1 2.nsd xsaa_saeb 1 2.nsd af 2 2.nsd xc2_ne 2 2.nsd xc2_pa 2 2.nsd xkq_pe 2 2.nsd xsab_saeb 2 2.nsd xc2_na 3 2.nsd xkq_ne 3 2.nsd xsaa_os 3 2.nsd xsab_os 3 2.nsd q 4 2.nsd xkq_pa 5
+    2.psd vdd 0 2.psd at 1 2.psd bf 1 2.psd bt 1 2.psd oebq 1 2.psd xc2_ne 1 2.psd xkq_na 1 2.psd xsaa_saeb 1 2.psd af 2 2.psd xc2_na 2 2.psd xc2_pe 2 2.psd xkq_pe 2 2.psd xsab_os 2 2.psd xc2_pa 3 2.psd xkq_ne 3 2.psd xsaa_os 3 2.psd xsab_saeb 3 2.psd q 4 2.psd xkq_pa 5
+    3.gate atb 0 3.gate bf 0 3.gate n3 0 3.gate at 1 3.gate bt 1 3.gate c1b 1 3.gate oebb 1 3.gate af 2 3.gate btb 2 3.gate n1 2 3.gate n0 3 3.gate n2 4 3.gate c1bk 5 3.gate oe 5
+    3.nsd vss 0 3.nsd atb 1 3.nsd btb 1 3.nsd c1b 1 3.nsd c1bk 1 3.nsd n0 1 3.nsd n2 1 3.nsd n3 1 3.nsd oebb 1 3.nsd xc1b_ne 1 3.nsd n1 2 3.nsd xc1b_na 3 3.nsd xc1b_pe 3 3.nsd xc1b_pa 4
+    3.psd vdd 0 3.psd atb 1 3.psd btb 1 3.psd c1b 1 3.psd c1bk 1 3.psd n0 1 3.psd n3 1 3.psd oebb 1 3.psd xc1b_na 1 3.psd xc1b_pe 1 3.psd n1 2 3.psd n2 2 3.psd xc1b_ne 3 3.psd xc1b_pa 3
+}
+
+# risers on fifth metal: net, x
+set risers {
+    atb 0.85 af 1.9 xsaa_os 2.75 xsaa_saeb 3.6 xsaa_x 4.4 n0 5.25
+    xsaa_xb 6.05 at 6.9 oebq 10.3 oeba 10.3 oebb 10.3 oe 11.1 xc2_pe 12.2
+    xc2_ne 13.05 xc1a_ne 13.3 xc1b_ne 13.3 xc1a_pe 14.1 xc1b_pe 14.1
+    xkq_na 14.55 vss 15.35 vdd 16.15 xc2_pa 17.0 xc1a_pa 17.25
+    xc1b_pa 17.25 xc2_na 17.8 xc1a_na 18.1 xc1b_na 18.1 q 18.7 c1a 20.05
+    c1b 20.85 n1 22.1 c1ak 22.4 c1bk 22.9 xkq_pe 22.9 xkq_ne 23.7
+    xkq_pa 24.55 bt 26.1 n3 26.9 xsab_xb 27.75 n2 28.55 xsab_x 29.35
+    xsab_saeb 30.2 sae 31.5 xsab_os 32.3 btb 32.3 bf 33.15
+}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file join $root build layout]
@@ -169,6 +217,30 @@ proc um {value} {
 proc draw {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+proc fail {message} {
+    puts "readpath: $message"
+    exit 1
+}
+
+# row edges and track heights
+foreach row [array names rows] {
+    lassign $rows($row) yp count
+    set edge(p$row) $yp
+    set edge(n$row) [expr {$yp - 1.52 - ($count - 1) * $track_pitch}]
+    set base($row.psd) [expr {$yp + 0.35}]
+    set stride($row.psd) $track_pitch
+    set base($row.gate) [expr {$yp - 0.76}]
+    set stride($row.gate) [expr {-$track_pitch}]
+    set base($row.nsd) [expr {$edge(n$row) - 0.35}]
+    set stride($row.nsd) [expr {-$track_pitch}]
+    set ptop($row) 0.8
+}
+
+proc track_y {channel index} {
+    global base stride
+    return [grid [expr {$base($channel) + $index * $stride($channel)}]]
 }
 
 cellname create readpath
@@ -206,19 +278,17 @@ proc shift {name dx dy} {
 }
 
 # A device is placed with its diffusion starting at x and meeting its row
-# edge at y = 0: the PMOS above it, the NMOS below it. The generator centres
-# a narrow device on its contact heads and not on its gate, so the contact
-# label sets the row edge. Gates face the shared gate channel between the
-# rows, and an NMOS moves right until its gate column clears every PMOS gate
-# column, or meets one of its own net exactly.
-proc place_device {name kind key drain gate source x} {
-    global size pins columns ptop ties
+# edge: the PMOS above it, the NMOS below it. The generator centres a narrow
+# device on its contact heads and not on its gate, so the contact label sets
+# the row edge. A mirrored device starts at x from the right-hand edge.
+proc place {row name kind key drain gate source x finger mirrored} {
+    global size pins ties ptop edge width
     lassign $size($key) w l ng
-    set finger [expr {double($w) / $ng}]
+    set fw [expr {double($w) / $ng}]
     # Source and drain stripes get no second metal of their own, to keep
     # the coupling between fingers low, and take one via where the stub
     # leaves them.
-    set options [list w $finger l $l nf $ng guard 0 conn_gates [expr {$ng > 1}] viasrc 0 viadrn 0]
+    set options [list w $fw l $l nf $ng guard 0 conn_gates [expr {$ng > 1}] viasrc 0 viadrn 0]
     if {$kind eq "p"} {
         set generator sg13g2::sg13_lv_pmos
         lappend options topc 0 botc 1
@@ -226,11 +296,11 @@ proc place_device {name kind key drain gate source x} {
         set generator sg13g2::sg13_lv_nmos
         lappend options topc 1 botc 0
     }
-    if {$finger < 1.0} {
+    if {$fw < 1.0} {
         # gate contact clear of the contact heads of a narrow device
         lappend options gate_to_polycont 0.36
     }
-    box [um $x] 0um [um $x] 0um
+    box 0um 0um 0um 0um
     magic::gencell $generator $name {*}$options
     lassign [device_geometry [instance list celldef $name] $ng] child labels
     lassign $labels xd yd xs ys xg yg
@@ -239,60 +309,34 @@ proc place_device {name kind key drain gate source x} {
     set ox [expr {$x1 - [lindex $child 0]}]
     set oy [expr {$y1 - [lindex $child 1]}]
     set pitch [expr {$xs - $xd}]
-    set half [expr {max($finger / 2.0, 0.15)}]
+    if {$mirrored} {
+        set x [expr {$width - $x - 0.3 - $ng * $pitch}]
+        set finger [expr {$ng - 1 - $finger}]
+    }
+    set half [expr {max($fw / 2.0, 0.15)}]
+    set ye $edge($kind$row)
     set dx [grid [expr {$x - ($ox + $xd - 0.15)}]]
-    set dy [grid [expr {$kind eq "p" ? $half - $oy - $yd : -$half - $oy - $yd}]]
-    if {$ng == 1} {
-        set candidates [list $xg]
-    } else {
-        set candidates {}
-        for {set k 0} {$k < $ng} {incr k} {
-            lappend candidates [expr {$xd + ($k + 0.5) * $pitch}]
-        }
-    }
-    while 1 {
-        set clear {}
-        foreach candidate $candidates {
-            set gx [grid [expr {$ox + $dx + $candidate}]]
-            set blocked 0
-            if {$kind eq "n"} {
-                foreach {cx cnet} $columns {
-                    set gap [expr {abs($cx - $gx)}]
-                    if {$gap < 0.45 && ($cnet ne $gate || $gap > 0.01)} {
-                        set blocked 1
-                    }
-                }
-            }
-            if {!$blocked} {
-                set clear $gx
-                break
-            }
-        }
-        if {$clear ne {}} break
-        set dx [grid [expr {$dx + 0.1}]]
-    }
+    set dy [grid [expr {$kind eq "p" ? $ye + $half - $oy - $yd : $ye - $half - $oy - $yd}]]
     shift $name $dx $dy
     set ox [expr {$ox + $dx}]
     set oy [expr {$oy + $dy}]
-    set sd [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set channel $row.[expr {$kind eq "p" ? "psd" : "nsd"}]
     set reach [expr {max(0.0, $half - 0.22) * ($kind eq "p" ? 1 : -1)}]
     for {set k 0} {$k <= $ng} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
-        lappend pins [list $net $sd [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$finger < 0.6}]]
+        lappend pins [list $net $channel [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind]
     }
     if {$kind eq "p"} {
-        set ptop [expr {max($ptop, 2 * $half)}]
+        set ptop($row) [expr {max($ptop($row), 2 * $half)}]
     }
+    set gx [grid [expr {$ng == 1 ? $ox + $xg : $ox + $xd + ($finger + 0.5) * $pitch}]]
+    set gy [grid [expr {$oy + $yg}]]
     if {$gate eq $source && $ng == 1} {
         # a clamp ties its gate to its own source on second metal
-        lappend ties $kind [grid [expr {$oy + $yg}]] $clear [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
-        return [expr {$ox + $xd + $ng * $pitch + 0.15}]
+        lappend ties $gy $gx [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
+    } else {
+        lappend pins [list $gate $row.gate $gx $gy 0 $kind]
     }
-    lappend pins [list $gate gate $clear [grid [expr {$oy + $yg}]]]
-    if {$kind eq "p"} {
-        lappend columns $clear $gate
-    }
-    return [expr {$ox + $xd + $ng * $pitch + 0.15}]
 }
 
 # substrate and well taps, one contact column each
@@ -309,189 +353,92 @@ proc draw_tap {kind x y} {
     }
     draw m1 [expr {$xc - 0.13}] [expr {$yc - 0.38}] [expr {$xc + 0.13}] [expr {$yc + 0.38}]
     draw via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+    return [grid $yc]
 }
 
-# rows
+# devices and taps
 set pins {}
 set ties {}
-set columns {}
-set ptop 0.8
-set taps {}
-set lower {}
-set x 0.0
-foreach {section devices} $sections {
-    set ends {}
-    foreach kind {p n} {
-        lappend taps $kind $x
-        if {$kind eq "p"} {
-            lappend pins [list vdd psd [expr {$x + 0.15}] 0.4]
-        } else {
-            lappend pins [list vss nsd [expr {$x + 0.15}] -0.4]
-        }
-        set cursor [expr {$x + 0.3 + $device_gap}]
-        foreach {name type key drain gate source} $devices {
-            if {$type ne $kind} continue
-            set cursor [expr {[place_device $name $type $key $drain $gate $source $cursor] + $device_gap}]
-            if {$kind eq "n"} {
-                lappend lower $name
-            }
-        }
-        lappend ends $cursor
+foreach {origin mirrored devices} $blocks {
+    foreach {row name kind key drain gate source x finger} $devices {
+        place $row $name $kind $key $drain $gate $source [expr {$origin + $x}] $finger $mirrored
     }
-    set x [expr {max([lindex $ends 0], [lindex $ends 1]) + $section_gap}]
 }
-lappend taps p $x n $x
-lappend pins [list vdd psd [expr {$x + 0.15}] 0.4] [list vss nsd [expr {$x + 0.15}] -0.4]
-set right [expr {$x + 0.3}]
+foreach row [array names rows] {
+    foreach x $tap_columns {
+        lappend pins [list vdd $row.psd [expr {$x + 0.15}] [draw_tap p $x $edge(p$row)] 0 p]
+        lappend pins [list vss $row.nsd [expr {$x + 0.15}] [draw_tap n $x $edge(n$row)] 0 n]
+    }
+}
 
-# risers
-# A net that reaches more than one channel climbs on its own Metal5 column,
-# placed on the free slot nearest the middle of its pins. Risers keep three
-# slots apart, because they run in parallel over the whole height.
-set channels {psd gate nsd}
+# track spans
+# A track runs over the pins of its net in its channel and the net's riser.
+# Nets that share a track index must keep 0.3 um apart along it.
+foreach {channel net index} $tracks {
+    dict set track [list $channel $net] $index
+}
 foreach pin $pins {
     lassign $pin net channel px
-    dict lappend reach $net $channel
-    dict lappend spread $net $px
+    dict lappend spread [list $channel $net] $px
+    dict set reach $net $channel 1
 }
-proc apart {slot taken} {
-    foreach other $taken {
-        if {abs($slot - $other) < 3} {
-            return 0
-        }
+set used {}
+dict for {key xs} $spread {
+    lassign $key channel net
+    if {![dict exists $track $key]} {
+        fail "no track for $net in $channel"
     }
-    return 1
-}
-
-set riser {}
-set taken {}
-dict for {net list} $reach {
-    if {[llength [lsort -unique $list]] < 2} continue
-    set xs [lsort -real [dict get $spread $net]]
-    set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $riser_pitch)}]
-    for {set step 0} {1} {incr step} {
-        set found {}
-        foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
-            if {$candidate > 0 && $candidate * $riser_pitch < $right && [apart $candidate $taken]} {
-                set found $candidate
-                break
+    if {[dict size [dict get $reach $net]] > 1} {
+        if {![dict exists $risers $net]} {
+            fail "no riser for $net"
+        }
+        lappend xs [dict get $risers $net]
+    }
+    set lo [grid [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]]
+    set hi [grid [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]]
+    set index [dict get $track $key]
+    set slot [list $channel $index]
+    if {[dict exists $used $slot]} {
+        foreach {other a b} [dict get $used $slot] {
+            if {$lo < $b + 0.3 && $hi + 0.3 > $a} {
+                fail "$net and $other overlap on track $index of $channel"
             }
         }
-        if {$found ne {}} break
     }
-    lappend taken $found
-    dict set riser $net [grid [expr {$found * $riser_pitch}]]
+    dict lappend used $slot $net $lo $hi
+    dict set span $key [list $lo $hi [track_y $channel $index]]
 }
 
-# tracks
-# Nets share a Metal3 track where their spans leave room, first fit from the
-# left. Nets with a riser take the inner tracks first, and nets without one,
-# such as the supplies and the data lines, fill in after.
-proc free {intervals lo hi} {
-    foreach {a b} $intervals {
-        if {$lo < $b + 0.3 && $hi + 0.3 > $a} {
-            return 0
-        }
-    }
-    return 1
-}
-
-set track {}
-foreach channel $channels {
-    set spans {}
-    foreach net [lsort -unique [lmap pin $pins {expr {[lindex $pin 1] eq $channel ? [lindex $pin 0] : [continue]}}]] {
-        set xs [lmap pin $pins {expr {[lindex $pin 0] eq $net && [lindex $pin 1] eq $channel ? [lindex $pin 2] : [continue]}}]
-        if {[dict exists $riser $net]} {
-            lappend xs [dict get $riser $net]
-        }
-        set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]
-        lappend spans [list $net [grid $lo] [grid $hi] [expr {![dict exists $riser $net]}]]
-    }
-    set used {}
-    foreach span [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
-        lassign $span net lo hi
-        set index 0
-        while {$index < [llength $used] && ![free [lindex $used $index] $lo $hi]} {
-            incr index
-        }
-        if {$index == [llength $used]} {
-            lappend used {}
-        }
-        lset used $index [concat [lindex $used $index] [list $lo $hi]]
-        dict set track $channel $net [list $index $lo $hi]
-    }
-    dict set count $channel [llength $used]
-}
-
-# channel heights
-# The PMOS row stands on y = 0 with its source and drain tracks over it, and
-# the NMOS row is moved down below the gate channel.
-set high 0.0
-set low 0.0
-foreach pin $pins {
-    lassign $pin net channel px py
-    if {$channel eq "gate"} {
-        if {$py < 0.1} {
-            set high [expr {min($high, $py)}]
-        } else {
-            set low [expr {max($low, $py)}]
+# gate stubs from the two rows cross only where the p stub's track lies above the n stub's
+foreach first $pins {
+    lassign $first net channel px py narrow kind
+    if {$kind ne "p" || ![string match *.gate $channel]} continue
+    foreach second $pins {
+        lassign $second other channel2 qx qy narrow2 kind2
+        if {$kind2 ne "n" || $channel2 ne $channel || $other eq $net || abs($px - $qx) >= 0.45} continue
+        if {[lindex [dict get $span [list $channel $net]] 2] <= [lindex [dict get $span [list $channel $other]] 2] + 0.3} {
+            fail "gate stubs of $net and $other cross at x = $px in $channel"
         }
     }
 }
-set base(psd) 0.35
-set stride(psd) $track_pitch
-set base(gate) [grid [expr {$high - $channel_margin}]]
-set stride(gate) [expr {-$track_pitch}]
-set row [grid [expr {$base(gate) - ([dict get $count gate] - 1) * $track_pitch - $channel_margin - $low}]]
-set base(nsd) [grid [expr {$row - 0.35}]]
-set stride(nsd) [expr {-$track_pitch}]
-foreach name $lower {
-    shift $name 0 $row
-}
-set moved {}
-foreach pin $pins {
-    lassign $pin net channel px py narrow
-    if {$channel eq "nsd" || ($channel eq "gate" && $py >= 0.1)} {
-        set py [grid [expr {$py + $row}]]
-    }
-    lappend moved [list $net $channel $px $py $narrow]
-}
-set pins $moved
-set moved {}
-foreach {kind gy gx sx sy} $ties {
-    if {$kind eq "n"} {
-        set gy [grid [expr {$gy + $row}]]
-        set sy [grid [expr {$sy + $row}]]
-    }
-    lappend moved $kind $gy $gx $sx $sy
-}
-set ties $moved
-foreach {kind tx} $taps {
-    draw_tap $kind $tx [expr {$kind eq "p" ? 0.0 : $row}]
-}
 
-proc track_y {channel net} {
-    global track base stride
-    return [grid [expr {$base($channel) + [lindex [dict get $track $channel $net] 0] * $stride($channel)}]]
-}
-
-# wires
-foreach {kind gy gx sx sy} $ties {
+# clamp ties
+foreach {gy gx sx sy} $ties {
     draw m2 [expr {min($gx, $sx) - 0.1}] [expr {$gy - 0.145}] [expr {max($gx, $sx) + 0.1}] [expr {$gy + 0.145}]
     draw m2 [expr {$sx - 0.1}] [expr {min($gy, $sy) - 0.145}] [expr {$sx + 0.1}] [expr {max($gy, $sy) + 0.145}]
 }
-foreach channel $channels {
-    dict for {net span} [dict get $track $channel] {
-        lassign $span index lo hi
-        set ty [track_y $channel $net]
-        draw m3 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
-    }
+
+# tracks
+dict for {key value} $span {
+    lassign $value lo hi ty
+    draw m3 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
 }
+
+# stubs
 foreach pin $pins {
-    lassign $pin net channel px py narrow
-    set ty [track_y $channel $net]
-    if {$channel eq "gate"} {
+    lassign $pin net channel px py narrow kind
+    set ty [lindex [dict get $span [list $channel $net]] 2]
+    if {[string match *.gate $channel]} {
         set sense [expr {$ty > $py ? 1 : -1}]
         # a short stub runs on past its track for the minimum second-metal area
         set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
@@ -500,8 +447,8 @@ foreach pin $pins {
         # Source and drain stubs run along their stripe to a track over the
         # row, and grow away from the gate contacts to reach the minimum
         # second-metal area.
-        set outward [expr {$channel eq "psd" ? 1 : -1}]
-        if {$narrow eq "1"} {
+        set outward [expr {$kind eq "p" ? 1 : -1}]
+        if {$narrow} {
             # extra first metal for the minimum area of a narrow contact head
             draw m1 [expr {$px - 0.13}] [expr {$py - $outward * 0.15}] [expr {$px + 0.13}] [expr {$py + $outward * 0.4}]
         }
@@ -517,39 +464,51 @@ foreach pin $pins {
     }
     draw via2 [expr {$px - 0.1}] [expr {$ty - 0.1}] [expr {$px + 0.1}] [expr {$ty + 0.1}]
 }
-dict for {net rx} $riser {
+
+# risers
+dict for {net rx} $risers {
     set ys {}
-    foreach channel $channels {
-        if {[dict exists $track $channel $net]} {
-            set ty [track_y $channel $net]
-            lappend ys $ty
-            draw via3 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
-            draw m4 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
-            draw via4 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
-        }
+    dict for {key value} $span {
+        if {[lindex $key 1] ne $net} continue
+        set ty [lindex $value 2]
+        lappend ys $ty
+        draw via3 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
+        draw m4 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
+        draw via4 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
     }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
     set y2 [expr {max([tcl::mathfunc::max {*}$ys] + 0.15, $y1 + 0.8)}]
     draw m5 [expr {$rx - 0.1}] $y1 [expr {$rx + 0.1}] $y2
 }
 
-# well
-draw nwell -0.6 -0.4 [expr {$right + 0.6}] [expr {$ptop + 0.4}]
+# wells
+foreach row [array names rows] {
+    draw nwell -0.6 [expr {$edge(p$row) - 0.4}] [expr {$width + 0.6}] [expr {$edge(p$row) + $ptop($row) + 0.4}]
+}
 
 # labels and ports
+# The latch nodes and the port-inverter outputs also carry their extracted
+# names, which the spacing check looks up in the extracted netlist.
 set index 0
+set labels {xdice_atb atb xdice_btb btb}
 foreach net [concat $ports $named] {
-    foreach channel $channels {
-        if {[dict exists $track $channel $net]} {
-            lassign [dict get $track $channel $net] slot lo hi
-            set ty [track_y $channel $net]
-            box [um [expr {$lo + 0.1}]] [um $ty] [um [expr {$lo + 0.1}]] [um $ty]
-            label $net c metal3
-            if {$net in $ports} {
-                port make [incr index]
+    lappend labels $net $net
+}
+foreach {text net} $labels {
+    foreach row {1 2 3} {
+        foreach channel [list $row.psd $row.gate $row.nsd] {
+            if {[dict exists $span [list $channel $net]]} {
+                lassign [dict get $span [list $channel $net]] lo hi ty
+                set lx [expr {$text eq $net ? $lo + 0.1 : $hi - 0.1}]
+                box [um $lx] [um $ty] [um $lx] [um $ty]
+                label $text c metal3
+                if {$net in $ports} {
+                    port make [incr index]
+                }
+                break
             }
-            break
         }
+        if {[dict exists $span [list $channel $net]]} break
     }
 }
 
