@@ -324,7 +324,7 @@ proc place {row name kind key drain gate source x finger mirrored} {
     set reach [expr {max(0.0, $half - 0.22) * ($kind eq "p" ? 1 : -1)}]
     for {set k 0} {$k <= $ng} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
-        lappend pins [list $net $channel [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind]
+        lappend pins [list $net $channel [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind $ye [expr {2 * $half}]]
     }
     if {$kind eq "p"} {
         set ptop($row) [expr {max($ptop($row), 2 * $half)}]
@@ -366,8 +366,10 @@ foreach {origin mirrored devices} $blocks {
 }
 foreach row [array names rows] {
     foreach x $tap_columns {
-        lappend pins [list vdd $row.psd [expr {$x + 0.15}] [draw_tap p $x $edge(p$row)] 0 p]
-        lappend pins [list vss $row.nsd [expr {$x + 0.15}] [draw_tap n $x $edge(n$row)] 0 n]
+        set yc [draw_tap p $x $edge(p$row)]
+        lappend pins [list vdd $row.psd [expr {$x + 0.15}] $yc 0 p [expr {$yc - 0.35}] 0.6]
+        set yc [draw_tap n $x $edge(n$row)]
+        lappend pins [list vss $row.nsd [expr {$x + 0.15}] $yc 0 n [expr {$yc + 0.35}] 0.6]
     }
 }
 
@@ -444,10 +446,16 @@ foreach pin $pins {
         set overrun [expr {max(0.15, 0.6 - abs($ty - $py))}]
         draw m2 [expr {$px - 0.1}] [expr {$py - $sense * 0.15}] [expr {$px + 0.1}] [expr {$ty + $sense * $overrun}]
     } else {
-        # Source and drain stubs run along their stripe to a track over the
-        # row, and grow away from the gate contacts to reach the minimum
-        # second-metal area.
+        # Source and drain stubs leave their stripe level with their track,
+        # at least 0.35 um from the row edge to clear the gate stubs, and grow
+        # away from the gate contacts to reach the minimum second-metal area.
+        lassign [lrange $pin 6 7] ye extent
         set outward [expr {$kind eq "p" ? 1 : -1}]
+        if {!$narrow} {
+            set near [expr {$ye + $outward * 0.35}]
+            set far [expr {$ye + $outward * ($extent - 0.25)}]
+            set py [grid [expr {max(min($near, $far), min(max($near, $far), $ty))}]]
+        }
         if {$narrow} {
             # extra first metal for the minimum area of a narrow contact head
             draw m1 [expr {$px - 0.13}] [expr {$py - $outward * 0.15}] [expr {$px + 0.13}] [expr {$py + $outward * 0.4}]
