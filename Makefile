@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test clean
+.PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test clean
 
 all: readback
 
@@ -43,6 +43,11 @@ build/layout/readpath.mag: layout/readpath.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readpath.tcl < /dev/null > build/layout/readpath.log 2>&1
 	@test -f $@ || { tail -n 5 build/layout/readpath.log; exit 1; }
+
+# wiring capacitance per net of the extracted read path, largest first
+wiring: build/layout/readpath.mag
+	signoff extract signoff/readpath.toml readpath
+	tclsh scripts/wiring.tcl build/extracted/readpath.spice
 
 layout-png: doc/readpath_layout.png
 

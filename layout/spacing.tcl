@@ -9,6 +9,13 @@ set pairs {
     c1_pa xc1a_pa xc1b_pa
     c1_ne xc1a_ne xc1b_ne
     c1_na xc1a_na xc1b_na
+    atb_btb xdice_atb xdice_btb
+    atb_n2 xdice_atb n2
+    btb_n0 xdice_btb n0
+    x_x xsaa_x xsab_x
+    xb_xb xsaa_xb xsab_xb
+    x_xb xsaa_x xsab_xb
+    xb_x xsaa_xb xsab_x
 }
 set diffusions {ndiff pdiff ndiffc pdiffc}
 
