@@ -41,6 +41,7 @@ layout: build/layout/readpath.mag
 
 build/layout/readpath.mag: layout/readpath.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readpath.tcl < /dev/null > build/layout/readpath.log 2>&1
 	@test -f $@ || { tail -n 5 build/layout/readpath.log; exit 1; }
 

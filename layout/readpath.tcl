@@ -61,9 +61,9 @@ set c2 8.8
 set tap_columns {0.0 8.1 25.41 33.51}
 # row: p-row edge, gate tracks
 array set rows {
-    1 {31.17 4}
-    2 {20.45 5}
-    3 {8.32 6}
+    1 {28.86 4}
+    2 {18.94 5}
+    3 {8.12 6}
 }
 set track_pitch 0.7
 
@@ -174,29 +174,46 @@ set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
     xc1a_pe xc1a_pa xc1a_ne xc1a_na xc1b_pe xc1b_pa xc1b_ne xc1b_na
     xc2_pe xc2_pa xc2_ne xc2_na xkq_pe xkq_pa xkq_ne xkq_na}
 
-# tracks: channel, net, index from the row edge or the top of the gate channel
+# tracks: channel, then net and index from the row edge or from the top of
+# the gate channel
 set tracks {
-    1.gate sae 0 1.gate n2 1 1.gate oeba 1 1.gate xsaa_xb 1 1.gate c1a 2 1.gate oe 2 1.gate xsaa_x 2 1.gate xsab_xb 2 1.gate c1ak 3 1.gate n0 3 1.gate xsab_x 3
-    1.nsd vss 0 1.nsd c1a 1 1.nsd c1ak 1 1.nsd oeba 1 1.nsd xc1a_ne 1 1.nsd xsaa_tail 1 1.nsd xsab_x 1 1.nsd xsab_xb 1 1.nsd xc1a_na 2 1.nsd xc1a_pe 2 1.nsd xsaa_x 2 1.nsd xsab_tail 2 1.nsd xc1a_pa 3 1.nsd xsaa_xb 3
-    1.psd vdd 0 1.psd dl 1 1.psd c1a 2 1.psd c1ak 2 1.psd oeba 2 1.psd xc1a_na 2 1.psd xc1a_pe 2 1.psd xsaa_x 2 1.psd xsab_xb 2 1.psd dlb 3 1.psd xc1a_ne 4 1.psd xc1a_pa 4 1.psd xsaa_xb 4 1.psd xsab_x 4
-    2.gate sae 0 2.gate n1 1 2.gate n3 1 2.gate oe 1 2.gate xsaa_saeb 1 2.gate xsab_x 1 2.gate xsab_xb 1 2.gate oebq 2 2.gate xsaa_x 2 2.gate xsaa_xb 2 2.gate xsab_saeb 2 2.gate c1a 3 2.gate c1b 4
-    2.nsd vss 0 2.nsd at 1 2.nsd bf 1 2.nsd bt 1 2.nsd oebq 1 2.nsd xc2_pe 1 2.nsd xkq_na 1 2.nsd xsaa_saeb 1 2.nsd af 2 2.nsd xc2_ne 2 2.nsd xc2_pa 2 2.nsd xkq_pe 2 2.nsd xsab_saeb 2 2.nsd xc2_na 3 2.nsd xkq_ne 3 2.nsd xsaa_os 3 2.nsd xsab_os 3 2.nsd q 4 2.nsd xkq_pa 5
-    2.psd vdd 0 2.psd at 1 2.psd bf 1 2.psd bt 1 2.psd oebq 1 2.psd xc2_ne 1 2.psd xkq_na 1 2.psd xsaa_saeb 1 2.psd af 2 2.psd xc2_na 2 2.psd xc2_pe 2 2.psd xkq_pe 2 2.psd xsab_os 2 2.psd xc2_pa 3 2.psd xkq_ne 3 2.psd xsaa_os 3 2.psd xsab_saeb 3 2.psd q 4 2.psd xkq_pa 5
-    3.gate atb 0 3.gate bf 0 3.gate n3 0 3.gate at 1 3.gate bt 1 3.gate c1b 1 3.gate oebb 1 3.gate af 2 3.gate btb 2 3.gate n1 2 3.gate n0 3 3.gate n2 4 3.gate c1bk 5 3.gate oe 5
-    3.nsd vss 0 3.nsd atb 1 3.nsd btb 1 3.nsd c1b 1 3.nsd c1bk 1 3.nsd n0 1 3.nsd n2 1 3.nsd n3 1 3.nsd oebb 1 3.nsd xc1b_ne 1 3.nsd n1 2 3.nsd xc1b_na 3 3.nsd xc1b_pe 3 3.nsd xc1b_pa 4
-    3.psd vdd 0 3.psd atb 1 3.psd btb 1 3.psd c1b 1 3.psd c1bk 1 3.psd n0 1 3.psd n3 1 3.psd oebb 1 3.psd xc1b_na 1 3.psd xc1b_pe 1 3.psd n1 2 3.psd n2 2 3.psd xc1b_ne 3 3.psd xc1b_pa 3
+    1.psd {vdd 0 dl 1 c1ak 2 oeba 2 xc1a_ne 2 xc1a_pa 2 xsaa_x 2 xsab_xb 2 dlb 3 c1a 4 xc1a_na 4 xc1a_pe 4 xsaa_xb 4 xsab_x 4}
+    1.gate {sae 0 n2 1 oe 1 xsaa_xb 1 c1a 2 oeba 2 xsaa_x 2 xsab_xb 2 c1ak 3 n0 3 xsab_x 3}
+    1.nsd {vss 0 c1ak 1 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_x 1 xsab_xb 1 c1a 2 xc1a_ne 2 xsaa_x 2 xsab_tail 2 xc1a_pa 3 xsaa_xb 3}
+    2.psd {vdd 0 bf 1 bt 1 oebq 1 xc2_na 1 xc2_pe 1 xkq_pe 1 xsaa_os 1 xsaa_saeb 1 xsab_saeb 1 af 2 at 2 xc2_ne 2 xc2_pa 2 xkq_na 2 xkq_ne 2 xsab_os 2 q 3 xkq_pa 4}
+    2.gate {n3 0 oebq 0 xsaa_saeb 0 xsab_x 0 oe 1 xsaa_x 1 xsaa_xb 1 xsab_saeb 1 n1 2 xsab_xb 2 c1a 3 c1b 4}
+    2.nsd {vss 0 at 1 bf 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_os 1 xsaa_saeb 1 xsab_os 1 xsab_saeb 1 af 2 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xkq_ne 3 xkq_pa 4}
+    3.psd {vdd 0 atb 1 btb 1 c1bk 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1 c1b 2 n0 2 n2 2 xc1b_na 2 xc1b_pe 2}
+    3.gate {at 0 bt 0 c1b 0 oe 0 af 1 atb 1 bf 1 btb 1 n0 1 n3 2 n1 3 n2 4 c1bk 5 oebb 5}
+    3.nsd {vss 0 atb 1 btb 1 c1bk 1 n0 1 n2 1 n3 1 oebb 1 xc1b_na 1 xc1b_pe 1 c1b 2 n1 2 xc1b_ne 2 xc1b_pa 3}
 }
 
-# risers on fifth metal: net, x
+# tracks with ends of their own: channel, net, index, left end, right end
+set cut {
+    2.gate sae 1 0.855 1.85
+    2.gate sae 0 31.96 32.955
+}
+
+# risers on fifth metal: net, x, first and last channel joined
 set risers {
-    atb 0.85 af 1.9 xsaa_os 2.75 xsaa_saeb 3.6 xsaa_x 4.4 n0 5.25
-    xsaa_xb 6.05 at 6.9 oebq 10.3 oeba 10.3 oebb 10.3 oe 11.1 xc2_pe 12.2
-    xc2_ne 13.05 xc1a_ne 13.3 xc1b_ne 13.3 xc1a_pe 14.1 xc1b_pe 14.1
-    xkq_na 14.55 vss 15.35 vdd 16.15 xc2_pa 17.0 xc1a_pa 17.25
-    xc1b_pa 17.25 xc2_na 17.8 xc1a_na 18.1 xc1b_na 18.1 q 18.7 c1a 20.05
-    c1b 20.85 n1 22.1 c1ak 22.4 c1bk 22.9 xkq_pe 22.9 xkq_ne 23.7
-    xkq_pa 24.55 bt 26.1 n3 26.9 xsab_xb 27.75 n2 28.55 xsab_x 29.35
-    xsab_saeb 30.2 sae 31.5 xsab_os 32.3 btb 32.3 bf 33.15
+    xsaa_saeb 1.0 2.psd 2.nsd   atb 1.35 3.psd 3.nsd   sae 1.6 1.gate 2.gate
+    xsaa_os 2.8 2.psd 2.nsd   af 3.95 2.psd 3.gate   xsaa_x 4.6 1.psd 2.gate
+    n0 5.2 1.gate 3.nsd   xsaa_xb 5.85 1.psd 2.gate   n1 6.45 2.gate 3.nsd
+    at 7.1 2.psd 3.gate   oebq 8.95 2.psd 2.nsd   oe 11.1 1.gate 3.gate
+    oeba 11.75 1.psd 1.nsd   oebb 11.75 3.psd 3.nsd   xc2_pe 12.9 2.psd 2.nsd
+    xc2_ne 13.55 2.psd 2.nsd   xc1a_ne 14.05 1.psd 1.nsd
+    xc1b_ne 14.05 3.psd 3.nsd   xc1a_pe 14.7 1.psd 1.nsd
+    xc1b_pe 14.7 3.psd 3.nsd   vdd 15.35 1.psd 3.psd   vss 16.0 1.nsd 3.nsd
+    xc2_pa 16.6 2.psd 2.nsd   xc1a_pa 17.25 1.psd 1.nsd
+    xc2_na 17.25 2.psd 2.nsd   xc1b_pa 17.25 3.psd 3.nsd
+    xc1a_na 17.85 1.psd 1.nsd   xc1b_na 17.85 3.psd 3.nsd   q 18.7 2.psd 2.nsd
+    c1b 19.45 2.gate 3.nsd   c1a 20.05 1.psd 2.gate   xkq_pe 20.7 2.psd 2.nsd
+    xkq_ne 21.3 2.psd 2.nsd   c1ak 22.4 1.psd 1.nsd   c1bk 22.4 3.psd 3.nsd
+    xkq_na 22.5 2.psd 2.nsd   xkq_pa 23.1 2.psd 2.nsd   bt 26.71 2.psd 3.gate
+    n3 27.36 2.gate 3.nsd   xsab_xb 27.96 1.psd 2.gate   n2 28.61 1.gate 3.nsd
+    xsab_x 29.21 1.psd 2.gate   bf 29.86 2.psd 3.gate
+    xsab_os 31.01 2.psd 2.nsd   sae 32.21 1.gate 2.gate
+    btb 32.46 3.psd 3.nsd   xsab_saeb 32.81 2.psd 2.nsd
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -373,42 +390,94 @@ foreach row [array names rows] {
     }
 }
 
-# track spans
-# A track runs over the pins of its net in its channel and the net's riser.
-# Nets that share a track index must keep 0.3 um apart along it.
-foreach {channel net index} $tracks {
-    dict set track [list $channel $net] $index
+# track pieces
+# A track without ends of its own runs over the pins of its net in its
+# channel and the risers that join it. Nets that share a track index must
+# keep 0.3 um apart along it.
+set order {1.psd 1.gate 1.nsd 2.psd 2.gate 2.nsd 3.psd 3.gate 3.nsd}
+proc joins {riser channel} {
+    global order
+    lassign $riser net x first last
+    set place [lsearch -exact $order $channel]
+    return [expr {$place >= [lsearch -exact $order $first] && $place <= [lsearch -exact $order $last]}]
 }
 foreach pin $pins {
     lassign $pin net channel px
     dict lappend spread [list $channel $net] $px
     dict set reach $net $channel 1
 }
-set used {}
-dict for {key xs} $spread {
-    lassign $key channel net
-    if {![dict exists $track $key]} {
-        fail "no track for $net in $channel"
+set entries {}
+foreach {channel list} $tracks {
+    foreach {net index} $list {
+        lappend entries [list $channel $net $index]
     }
-    if {[dict size [dict get $reach $net]] > 1} {
-        if {![dict exists $risers $net]} {
-            fail "no riser for $net"
+}
+foreach {channel net index lo hi} $cut {
+    lappend entries [list $channel $net $index $lo $hi]
+}
+set risers [lmap {net x first last} $risers {list $net $x $first $last}]
+set pieces {}
+foreach entry $entries {
+    lassign $entry channel net index lo hi
+    if {$lo eq ""} {
+        if {![dict exists $spread [list $channel $net]]} {
+            fail "the track of $net in $channel meets no pin"
         }
-        lappend xs [dict get $risers $net]
-    }
-    set lo [grid [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]]
-    set hi [grid [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]]
-    set index [dict get $track $key]
-    set slot [list $channel $index]
-    if {[dict exists $used $slot]} {
-        foreach {other a b} [dict get $used $slot] {
-            if {$lo < $b + 0.3 && $hi + 0.3 > $a} {
-                fail "$net and $other overlap on track $index of $channel"
+        set xs [dict get $spread [list $channel $net]]
+        foreach riser $risers {
+            if {[lindex $riser 0] eq $net && [joins $riser $channel]} {
+                lappend xs [lindex $riser 1]
             }
         }
+        set lo [grid [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]]
+        set hi [grid [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]]
     }
-    dict lappend used $slot $net $lo $hi
-    dict set span $key [list $lo $hi [track_y $channel $index]]
+    foreach other $pieces {
+        lassign $other channel2 net2 index2 lo2 hi2
+        if {$channel2 eq $channel && $index2 == $index && $lo < $hi2 + 0.3 && $hi + 0.3 > $lo2} {
+            fail "$net and $net2 overlap on track $index of $channel"
+        }
+    }
+    lappend pieces [list $channel $net $index $lo $hi [track_y $channel $index]]
+}
+
+proc piece_of {channel net x} {
+    global pieces
+    foreach piece $pieces {
+        lassign $piece channel2 net2 index lo hi y
+        if {$channel2 eq $channel && $net2 eq $net && $x > $lo && $x < $hi} {
+            return $y
+        }
+    }
+    return ""
+}
+
+foreach pin $pins {
+    lassign $pin net channel px
+    if {[piece_of $channel $net $px] eq ""} {
+        fail "no track for $net in $channel at x = $px"
+    }
+}
+set joined {}
+foreach riser $risers {
+    lassign $riser net rx
+    set ys {}
+    foreach channel $order {
+        if {[joins $riser $channel] && [set y [piece_of $channel $net $rx]] ne ""} {
+            lappend ys $y
+            dict set joined [list $channel $net $y] 1
+        }
+    }
+    if {[llength $ys] < 2} {
+        fail "the riser of $net at x = $rx joins fewer than two tracks"
+    }
+    dict set rises $riser $ys
+}
+foreach piece $pieces {
+    lassign $piece channel net index lo hi y
+    if {[dict size [dict get $reach $net]] > 1 && ![dict exists $joined [list $channel $net $y]]} {
+        fail "the track of $net in $channel meets no riser"
+    }
 }
 
 # gate stubs from the two rows cross only where the p stub's track lies above the n stub's
@@ -418,7 +487,7 @@ foreach first $pins {
     foreach second $pins {
         lassign $second other channel2 qx qy narrow2 kind2
         if {$kind2 ne "n" || $channel2 ne $channel || $other eq $net || abs($px - $qx) >= 0.45} continue
-        if {[lindex [dict get $span [list $channel $net]] 2] <= [lindex [dict get $span [list $channel $other]] 2] + 0.3} {
+        if {[piece_of $channel $net $px] <= [piece_of $channel $other $qx] + 0.3} {
             fail "gate stubs of $net and $other cross at x = $px in $channel"
         }
     }
@@ -431,15 +500,15 @@ foreach {gy gx sx sy} $ties {
 }
 
 # tracks
-dict for {key value} $span {
-    lassign $value lo hi ty
+foreach piece $pieces {
+    lassign $piece channel net index lo hi ty
     draw m3 $lo [expr {$ty - 0.1}] $hi [expr {$ty + 0.1}]
 }
 
 # stubs
 foreach pin $pins {
     lassign $pin net channel px py narrow kind
-    set ty [lindex [dict get $span [list $channel $net]] 2]
+    set ty [piece_of $channel $net $px]
     if {[string match *.gate $channel]} {
         set sense [expr {$ty > $py ? 1 : -1}]
         # a short stub runs on past its track for the minimum second-metal area
@@ -474,12 +543,9 @@ foreach pin $pins {
 }
 
 # risers
-dict for {net rx} $risers {
-    set ys {}
-    dict for {key value} $span {
-        if {[lindex $key 1] ne $net} continue
-        set ty [lindex $value 2]
-        lappend ys $ty
+dict for {riser ys} $rises {
+    set rx [lindex $riser 1]
+    foreach ty $ys {
         draw via3 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
         draw m4 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
         draw via4 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
@@ -503,20 +569,16 @@ foreach net [concat $ports $named] {
     lappend labels $net $net
 }
 foreach {text net} $labels {
-    foreach row {1 2 3} {
-        foreach channel [list $row.psd $row.gate $row.nsd] {
-            if {[dict exists $span [list $channel $net]]} {
-                lassign [dict get $span [list $channel $net]] lo hi ty
-                set lx [expr {$text eq $net ? $lo + 0.1 : $hi - 0.1}]
-                box [um $lx] [um $ty] [um $lx] [um $ty]
-                label $text c metal3
-                if {$net in $ports} {
-                    port make [incr index]
-                }
-                break
-            }
-        }
-        if {[dict exists $span [list $channel $net]]} break
+    set found [lsearch -inline -index 1 -exact $pieces $net]
+    if {$found eq ""} {
+        fail "no track to label $net"
+    }
+    lassign $found channel net slot lo hi ty
+    set lx [expr {$text eq $net ? $lo + 0.1 : $hi - 0.1}]
+    box [um $lx] [um $ty] [um $lx] [um $ty]
+    label $text c metal3
+    if {$net in $ports} {
+        port make [incr index]
     }
 }
 
