@@ -61,9 +61,9 @@ set c2 8.8
 set tap_columns {0.0 8.1 25.41 33.51}
 # row: p-row edge, gate tracks
 array set rows {
-    1 {28.86 4}
-    2 {18.94 5}
-    3 {8.12 6}
+    1 {29.7 4}
+    2 {19.5 5}
+    3 {8.4 6}
 }
 set track_pitch 0.7
 
@@ -177,20 +177,20 @@ set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
 # tracks: channel, then net and index from the row edge or from the top of
 # the gate channel
 set tracks {
-    1.psd {vdd 0 dl 1 c1ak 2 oeba 2 xc1a_ne 2 xc1a_pa 2 xsaa_x 2 xsab_xb 2 dlb 3 c1a 4 xc1a_na 4 xc1a_pe 4 xsaa_xb 4 xsab_x 4}
-    1.gate {sae 0 n2 1 oe 1 xsaa_xb 1 c1a 2 oeba 2 xsaa_x 2 xsab_xb 2 c1ak 3 n0 3 xsab_x 3}
-    1.nsd {vss 0 c1ak 1 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_x 1 xsab_xb 1 c1a 2 xc1a_ne 2 xsaa_x 2 xsab_tail 2 xc1a_pa 3 xsaa_xb 3}
-    2.psd {vdd 0 bf 1 bt 1 oebq 1 xc2_na 1 xc2_pe 1 xkq_pe 1 xsaa_os 1 xsaa_saeb 1 xsab_saeb 1 af 2 at 2 xc2_ne 2 xc2_pa 2 xkq_na 2 xkq_ne 2 xsab_os 2 q 3 xkq_pa 4}
-    2.gate {n3 0 oebq 0 xsaa_saeb 0 xsab_x 0 oe 1 xsaa_x 1 xsaa_xb 1 xsab_saeb 1 n1 2 xsab_xb 2 c1a 3 c1b 4}
-    2.nsd {vss 0 at 1 bf 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_os 1 xsaa_saeb 1 xsab_os 1 xsab_saeb 1 af 2 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xkq_ne 3 xkq_pa 4}
-    3.psd {vdd 0 atb 1 btb 1 c1bk 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1 c1b 2 n0 2 n2 2 xc1b_na 2 xc1b_pe 2}
-    3.gate {at 0 bt 0 c1b 0 oe 0 af 1 atb 1 bf 1 btb 1 n0 1 n3 2 n1 3 n2 4 c1bk 5 oebb 5}
-    3.nsd {vss 0 atb 1 btb 1 c1bk 1 n0 1 n2 1 n3 1 oebb 1 xc1b_na 1 xc1b_pe 1 c1b 2 n1 2 xc1b_ne 2 xc1b_pa 3}
+    1.psd {vdd 0 c1a 1 c1ak 1 xc1a_na 1 xc1a_pe 1 xsaa_xb 1 xsab_xb 1 dl 2 oeba 3 xc1a_ne 3 xc1a_pa 3 xsaa_x 3 xsab_x 3 dlb 4}
+    1.gate {n0 0 n2 0 c1ak 1 oe 1 xsaa_x 1 xsab_x 1 c1a 2 oeba 2 xsaa_xb 2 xsab_xb 2 sae 3}
+    1.nsd {vss 0 c1a 1 c1ak 1 xc1a_ne 1 xsaa_x 1 xsab_x 1 xsab_xb 1 oeba 2 xc1a_na 2 xc1a_pe 2 xsaa_tail 2 xsab_tail 2 xc1a_pa 3 xsaa_xb 3}
+    2.psd {vdd 0 af 1 at 1 bf 1 bt 1 oebq 1 q 1 xc2_pe 1 xsaa_saeb 1 xsab_saeb 1 xc2_ne 2 xc2_pa 2 xkq_pe 2 xsaa_os 2 xsab_os 2 xc2_na 3 xkq_pa 3 xkq_na 4 xkq_ne 4}
+    2.gate {n1 0 n3 0 xsaa_x 0 xsab_x 0 c1a 1 xsaa_xb 1 xsab_xb 1 c1b 2 xsaa_saeb 2 xsab_saeb 2 oe 3 oebq 4}
+    2.nsd {vss 0 af 1 at 1 bf 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_saeb 1 xsab_os 1 xsab_saeb 1 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xsaa_os 2 xkq_ne 3 xkq_pa 4}
+    3.psd {vdd 0 c1b 1 c1bk 1 n0 1 n2 1 xc1b_na 1 xc1b_pe 1 atb 2 btb 2 n1 2 n3 2 oebb 2 xc1b_ne 2 xc1b_pa 2}
+    3.gate {atb 0 btb 0 n1 0 n3 1 af 2 bf 2 c1b 2 oe 2 n0 3 n2 4 at 5 bt 5 c1bk 5 oebb 5}
+    3.nsd {vss 0 atb 1 btb 1 c1b 1 c1bk 1 n0 1 n2 1 n3 1 xc1b_ne 1 oebb 2 xc1b_na 2 xc1b_pe 2 n1 3 xc1b_pa 3}
 }
 
 # tracks with ends of their own: channel, net, index, left end, right end
 set cut {
-    2.gate sae 1 0.855 1.85
+    2.gate sae 0 0.855 1.85
     2.gate sae 0 31.96 32.955
 }
 
@@ -242,13 +242,15 @@ proc fail {message} {
 }
 
 # row edges and track heights
+# The gate tracks keep 0.9 um from either row edge, so that a gate stub that
+# runs on past the outermost track clears the clamp ties of the facing row.
 foreach row [array names rows] {
     lassign $rows($row) yp count
     set edge(p$row) $yp
-    set edge(n$row) [expr {$yp - 1.52 - ($count - 1) * $track_pitch}]
+    set edge(n$row) [expr {$yp - 1.8 - ($count - 1) * $track_pitch}]
     set base($row.psd) [expr {$yp + 0.35}]
     set stride($row.psd) $track_pitch
-    set base($row.gate) [expr {$yp - 0.76}]
+    set base($row.gate) [expr {$yp - 0.9}]
     set stride($row.gate) [expr {-$track_pitch}]
     set base($row.nsd) [expr {$edge(n$row) - 0.35}]
     set stride($row.nsd) [expr {-$track_pitch}]
