@@ -178,14 +178,14 @@ set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
 # the gate channel
 set tracks {
     1.psd {vdd 0 c1a 1 c1ak 1 xc1a_na 1 xc1a_pe 1 xsaa_x 1 xsab_x 1 dl 2 oeba 3 xc1a_ne 3 xc1a_pa 3 xsaa_xb 3 xsab_xb 3 dlb 4}
-    1.gate {n0 0 n2 0 xsaa_xb 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 xsaa_x 2 xsab_x 2 sae 3}
-    1.nsd {vss 0 c1a 1 c1ak 1 xc1a_ne 1 xsaa_x 1 xsab_x 1 oeba 2 xc1a_na 2 xc1a_pe 2 xsaa_tail 2 xsab_xb 2 xc1a_pa 3 xsaa_xb 3 xsab_tail 3}
-    2.psd {vdd 0 af 1 at 1 bf 1 bt 1 oebq 1 q 1 xc2_pe 1 xsaa_saeb 1 xsab_saeb 1 xc2_ne 2 xc2_pa 2 xkq_pe 2 xsaa_os 2 xsab_os 2 xc2_na 3 xkq_pa 3 xkq_na 4 xkq_ne 4}
-    2.gate {n1 0 n3 0 xsaa_xb 0 xsab_xb 0 c1a 1 xsaa_saeb 1 xsab_x 1 c1b 2 xsaa_x 2 xsab_saeb 2 oe 3 oebq 4}
-    2.nsd {vss 0 af 1 at 1 bf 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_saeb 1 xsab_os 1 xsab_saeb 1 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xsaa_os 2 xkq_ne 3 xkq_pa 4}
+    1.gate {n0 0 n2 0 xsaa_x 0 xsaa_xb 0 xsab_x 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 sae 3}
+    1.nsd {vss 0 c1a 1 c1ak 1 xc1a_ne 1 xsaa_xb 1 xsab_xb 1 oeba 2 xc1a_na 2 xc1a_pe 2 xsaa_tail 2 xsab_tail 2 xc1a_pa 3 xsaa_x 3 xsab_x 3}
+    2.psd {vdd 0 at 1 bt 1 oebq 1 q 1 xc2_pe 1 xsaa_saeb 1 xsab_saeb 1 xc2_ne 2 xc2_pa 2 xkq_pe 2 xsaa_os 2 xsab_os 2 af 3 bf 3 xc2_na 3 xkq_pa 3 xkq_na 4 xkq_ne 4}
+    2.gate {n1 0 n3 0 xsaa_xb 0 xsab_xb 0 c1a 1 xsaa_saeb 1 xsab_saeb 1 c1b 2 xsaa_x 2 xsab_x 2 oe 3 oebq 4}
+    2.nsd {vss 0 at 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_saeb 1 xsab_saeb 1 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xsaa_os 2 xsab_os 2 af 3 bf 3 xkq_ne 3 xkq_pa 4}
     3.psd {vdd 0 c1b 1 c1bk 1 n0 1 n2 1 xc1b_na 1 xc1b_pe 1 atb 2 btb 2 n1 2 n3 2 oebb 2 xc1b_ne 2 xc1b_pa 2}
-    3.gate {atb 0 btb 0 n3 0 af 1 n1 1 bf 2 c1b 2 oe 2 bt 3 n0 3 at 4 n2 4 c1bk 5 oebb 5}
-    3.nsd {vss 0 atb 1 btb 1 c1b 1 c1bk 1 n0 1 n2 1 xc1b_ne 1 n3 2 oebb 2 xc1b_na 2 xc1b_pe 2 n1 3 xc1b_pa 3}
+    3.gate {atb 0 btb 0 n3 0 af 1 at 1 bt 1 n1 1 bf 2 c1b 2 oe 2 n0 3 n2 4 c1bk 5 oebb 5}
+    3.nsd {vss 0 atb 1 btb 1 c1b 1 c1bk 1 n0 1 n2 1 n3 1 xc1b_ne 1 oebb 2 xc1b_na 2 xc1b_pe 2 n1 3 xc1b_pa 3}
 }
 
 # tracks with ends of their own: channel, net, index, left end, right end
@@ -196,24 +196,24 @@ set cut {
 
 # risers on fifth metal: net, x, first and last channel joined
 set risers {
-    xsaa_saeb 1.0 2.psd 2.nsd   sae 1.6 1.gate 2.gate   atb 2.8 3.psd 3.nsd
-    xsaa_os 2.8 2.psd 2.nsd   af 4.1 2.psd 3.gate   xsaa_x 4.75 1.psd 2.gate
-    xsaa_xb 5.4 1.psd 2.gate   at 6.05 2.psd 3.gate   n0 6.65 1.gate 3.nsd
-    n1 7.5 2.gate 3.nsd   oebq 8.95 2.psd 2.nsd   oe 11.1 1.gate 3.gate
+    xsaa_saeb 1.0 2.psd 2.nsd   sae 1.6 1.gate 2.gate   at 2.75 2.psd 3.gate
+    xsaa_xb 3.4 1.psd 2.gate   atb 3.4 3.psd 3.nsd   af 4.1 2.psd 3.gate
+    xsaa_x 4.75 1.psd 2.gate   xsaa_os 5.4 2.psd 2.nsd   n0 6.65 1.gate 3.nsd
+    n1 8.0 2.gate 3.nsd   oebq 8.95 2.psd 2.nsd   oe 11.1 1.gate 3.gate
     oeba 11.75 1.psd 1.nsd   oebb 11.75 3.psd 3.nsd   xc2_pe 12.9 2.psd 2.nsd
     xc2_ne 13.55 2.psd 2.nsd   xc1a_ne 14.05 1.psd 1.nsd
     xc1b_ne 14.05 3.psd 3.nsd   xc1a_pe 14.7 1.psd 1.nsd
-    xc1b_pe 14.7 3.psd 3.nsd   vdd 15.35 1.psd 3.psd   vss 16.0 1.nsd 3.nsd
-    xc2_pa 16.6 2.psd 2.nsd   xc1a_pa 17.25 1.psd 1.nsd
-    xc2_na 17.25 2.psd 2.nsd   xc1b_pa 17.25 3.psd 3.nsd
-    xc1a_na 17.85 1.psd 1.nsd   xc1b_na 17.85 3.psd 3.nsd   q 18.7 2.psd 2.nsd
+    xc1b_pe 14.7 3.psd 3.nsd   vdd 15.35 1.psd 3.psd
+    xc2_pa 16.05 2.psd 2.nsd   vss 16.7 1.nsd 3.nsd   xc1a_pa 17.3 1.psd 1.nsd
+    xc2_na 17.3 2.psd 2.nsd   xc1b_pa 17.3 3.psd 3.nsd
+    xc1a_na 17.95 1.psd 1.nsd   xc1b_na 17.95 3.psd 3.nsd   q 18.7 2.psd 2.nsd
     c1b 19.45 2.gate 3.nsd   c1a 20.05 1.psd 2.gate   xkq_pe 20.7 2.psd 2.nsd
     xkq_ne 21.3 2.psd 2.nsd   c1ak 22.4 1.psd 1.nsd   c1bk 22.4 3.psd 3.nsd
-    xkq_na 22.5 2.psd 2.nsd   xkq_pa 23.1 2.psd 2.nsd   n3 26.31 2.gate 3.nsd
-    n2 27.16 1.gate 3.nsd   bt 27.76 2.psd 3.gate   xsab_xb 28.41 1.psd 2.gate
-    xsab_x 29.06 1.psd 2.gate   bf 29.71 2.psd 3.gate   btb 31.01 3.psd 3.nsd
-    xsab_os 31.01 2.psd 2.nsd   sae 32.21 1.gate 2.gate
-    xsab_saeb 32.81 2.psd 2.nsd
+    xkq_na 22.5 2.psd 2.nsd   xkq_pa 23.1 2.psd 2.nsd   n3 25.81 2.gate 3.nsd
+    n2 27.16 1.gate 3.nsd   xsab_os 28.41 2.psd 2.nsd
+    xsab_x 29.06 1.psd 2.gate   bf 29.71 2.psd 3.gate
+    xsab_xb 30.41 1.psd 2.gate   btb 30.41 3.psd 3.nsd   bt 31.06 2.psd 3.gate
+    sae 32.21 1.gate 2.gate   xsab_saeb 32.81 2.psd 2.nsd
 }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
