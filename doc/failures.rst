@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Every run named here is a schematic simulation.
+Each note gives what failed, its cause and the fix. Every run named here is a schematic simulation unless the note says otherwise.
 
 DICE write too slow
 -------------------
@@ -241,3 +241,28 @@ Stretch strike judged by a sample after its due time
 ----------------------------------------------------
 
 With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The fix is to place each crossing in its window by its interpolated time. It is not made yet, so the stretch row still prints 1 at ss. The upset at sf (a strike on atb that leaves a stale word) is real, as before.
+
+Compact read path no faster than the long row
+---------------------------------------------
+
+The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart (below), the penalty is 185.4 ps at ss with 192.9 fF of wiring (commit 7371933).
+
+Wiring floor of the generated devices
+-------------------------------------
+
+The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 192.9 fF. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
+
+Riser coupling
+--------------
+
+A second riser for each DICE node, from the port rows straight up to C1a and down to C1b, shortened their tracks in row 1 but raised the wiring on N0 from 15.5 fF to 18.8 fF, and the penalty at ss to 205.9 ps, over the 200 ps limit (signoff run signoff/readpath.toml, extracted layout, not committed). The new riser ran over C2 beside other risers 0.6 um away. Each node keeps one riser, and risers that run side by side over more than one row pair now keep 1.3 um apart, which took the penalty at ss from 186.8 ps to 185.4 ps.
+
+Gate stub against a clamp tie
+-----------------------------
+
+With the gate tracks 0.76 um from the row edge, a PMOS gate stub that ran on 0.15 um past the lowest track of row 2 came 0.105 um from the second-metal tie of an NMOS clamp below it, and DRC reported M2.b (0.21 um). The gate tracks now keep 0.9 um from either row edge, which costs 0.28 um of height a row.
+
+Stale layout judged after a script error
+----------------------------------------
+
+A Tcl error in layout/readpath.tcl (a track table with an unbalanced brace) stopped Magic before it wrote anything, but Magic still ended with status 0 and the previous build/layout/readpath.mag stayed in place. make found the file and signoff judged the earlier layout. The layout target now deletes the layout before it runs Magic, so a script that stops leaves no layout and make fails.
