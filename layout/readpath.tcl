@@ -177,15 +177,15 @@ set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
 # tracks: channel, then net and index from the row edge or from the top of
 # the gate channel
 set tracks {
-    1.psd {vdd 0 c1a 1 c1ak 1 xc1a_na 1 xc1a_pe 1 xsaa_x 1 xsab_x 1 dl 2 oeba 3 xc1a_ne 3 xc1a_pa 3 xsaa_xb 3 xsab_xb 3 dlb 4}
+    1.psd {c1a 0 c1ak 0 xc1a_na 0 xc1a_pe 0 xsaa_x 0 xsab_x 0 dl 1 oeba 2 xc1a_ne 2 xc1a_pa 2 xsaa_xb 2 xsab_xb 2 dlb 3 vdd 4}
     1.gate {n0 0 n2 0 xsaa_x 0 xsaa_xb 0 xsab_x 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 sae 3}
-    1.nsd {vss 0 c1a 1 c1ak 1 xc1a_ne 1 xsaa_xb 1 xsab_xb 1 oeba 2 xc1a_na 2 xc1a_pe 2 xsaa_tail 2 xsab_tail 2 xc1a_pa 3 xsaa_x 3 xsab_x 3}
-    2.psd {vdd 0 at 1 bt 1 oebq 1 q 1 xc2_pe 1 xsaa_saeb 1 xsab_saeb 1 xc2_ne 2 xc2_pa 2 xkq_pe 2 xsaa_os 2 xsab_os 2 af 3 bf 3 xc2_na 3 xkq_pa 3 xkq_na 4 xkq_ne 4}
+    1.nsd {c1a 0 c1ak 0 xc1a_ne 0 xsaa_xb 0 xsab_xb 0 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_tail 1 xc1a_pa 2 xsaa_x 2 xsab_x 2 vss 3}
+    2.psd {at 0 bt 0 oebq 0 q 0 xc2_pe 0 xsaa_saeb 0 xsab_saeb 0 xc2_ne 1 xc2_pa 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xc2_na 2 xkq_pa 2 xkq_na 3 xkq_ne 3 vdd 4}
     2.gate {n1 0 n3 0 xsaa_xb 0 xsab_xb 0 c1a 1 xsaa_saeb 1 xsab_saeb 1 c1b 2 xsaa_x 2 xsab_x 2 oe 3 oebq 4}
-    2.nsd {vss 0 at 1 bt 1 oebq 1 q 1 xc2_ne 1 xc2_pa 1 xsaa_saeb 1 xsab_saeb 1 xc2_na 2 xc2_pe 2 xkq_na 2 xkq_pe 2 xsaa_os 2 xsab_os 2 af 3 bf 3 xkq_ne 3 xkq_pa 4}
-    3.psd {vdd 0 c1b 1 c1bk 1 n0 1 n2 1 xc1b_na 1 xc1b_pe 1 atb 2 btb 2 n1 2 n3 2 oebb 2 xc1b_ne 2 xc1b_pa 2}
+    2.nsd {at 0 bt 0 oebq 0 q 0 xc2_ne 0 xc2_pa 0 xsaa_saeb 0 xsab_saeb 0 xc2_na 1 xc2_pe 1 xkq_na 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xkq_ne 2 xkq_pa 3 vss 4}
+    3.psd {c1b 0 c1bk 0 n0 0 n2 0 xc1b_na 0 xc1b_pe 0 atb 1 btb 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1 vdd 2}
     3.gate {atb 0 btb 0 n3 0 af 1 at 1 bt 1 n1 1 bf 2 c1b 2 oe 2 n0 3 n2 4 c1bk 5 oebb 5}
-    3.nsd {vss 0 atb 1 btb 1 c1b 1 c1bk 1 n0 1 n2 1 n3 1 xc1b_ne 1 oebb 2 xc1b_na 2 xc1b_pe 2 n1 3 xc1b_pa 3}
+    3.nsd {atb 0 btb 0 c1b 0 c1bk 0 n0 0 n2 0 n3 0 xc1b_ne 0 oebb 1 xc1b_na 1 xc1b_pe 1 n1 2 xc1b_pa 2 vss 3}
 }
 
 # tracks with ends of their own: channel, net, index, left end, right end
