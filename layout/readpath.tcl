@@ -434,6 +434,9 @@ foreach entry $entries {
         set lo [grid [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]]
         set hi [grid [expr {max([tcl::mathfunc::max {*}$xs] + 0.25, $lo + 0.8)}]]
     }
+    if {[string match *.gate $channel] && $index >= [lindex $rows([string index $channel 0]) 1]} {
+        fail "track $index of $net lies outside $channel"
+    }
     foreach other $pieces {
         lassign $other channel2 net2 index2 lo2 hi2
         if {$channel2 eq $channel && $index2 == $index && $lo < $hi2 + 0.3 && $hi + 0.3 > $lo2} {
