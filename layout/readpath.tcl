@@ -61,8 +61,8 @@ set c2 8.8
 set tap_columns {0.0 8.1 25.41 33.51}
 # row: p-row edge, gate tracks
 array set rows {
-    1 {29.7 4}
-    2 {19.5 5}
+    1 {30.4 4}
+    2 {19.9 5}
     3 {8.4 6}
 }
 set track_pitch 0.7
@@ -177,15 +177,15 @@ set named {at af bt bf n0 n1 n2 n3 c1a c1b c1ak c1bk oeba oebb oebq atb btb
 # tracks: channel, then net and index from the row edge or from the top of
 # the gate channel
 set tracks {
-    1.psd {c1a 0 c1ak 0 xc1a_na 0 xc1a_pe 0 xsaa_x 0 xsab_x 0 dl 1 oeba 2 xc1a_ne 2 xc1a_pa 2 xsaa_xb 2 xsab_xb 2 dlb 3 vdd 4}
+    1.psd {c1a 0 c1ak 0 xc1a_na 0 xc1a_pe 0 xsaa_x 0 xsab_x 0 dl 1 oeba 2 xc1a_ne 2 xc1a_pa 2 xsaa_xb 2 xsab_xb 2 dlb 3}
     1.gate {n0 0 n2 0 xsaa_x 0 xsaa_xb 0 xsab_x 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 sae 3}
-    1.nsd {c1a 0 c1ak 0 xc1a_ne 0 xsaa_xb 0 xsab_xb 0 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_tail 1 xc1a_pa 2 xsaa_x 2 xsab_x 2 vss 3}
-    2.psd {at 0 bt 0 oebq 0 q 0 xc2_pe 0 xsaa_saeb 0 xsab_saeb 0 xc2_ne 1 xc2_pa 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xc2_na 2 xkq_pa 2 xkq_na 3 xkq_ne 3 vdd 4}
+    1.nsd {c1a 0 c1ak 0 xc1a_ne 0 xsaa_xb 0 xsab_xb 0 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_tail 1 xc1a_pa 2 xsaa_x 2 xsab_x 2}
+    2.psd {at 0 bt 0 oebq 0 q 0 xc2_pe 0 xsaa_saeb 0 xsab_saeb 0 xc2_ne 1 xc2_pa 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xc2_na 2 xkq_pa 2 xkq_na 3 xkq_ne 3}
     2.gate {n1 0 n3 0 xsaa_xb 0 xsab_xb 0 c1a 1 xsaa_saeb 1 xsab_saeb 1 c1b 2 xsaa_x 2 xsab_x 2 oe 3 oebq 4}
-    2.nsd {at 0 bt 0 oebq 0 q 0 xc2_ne 0 xc2_pa 0 xsaa_saeb 0 xsab_saeb 0 xc2_na 1 xc2_pe 1 xkq_na 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xkq_ne 2 xkq_pa 3 vss 4}
-    3.psd {c1b 0 c1bk 0 n0 0 n2 0 xc1b_na 0 xc1b_pe 0 atb 1 btb 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1 vdd 2}
+    2.nsd {at 0 bt 0 oebq 0 q 0 xc2_ne 0 xc2_pa 0 xsaa_saeb 0 xsab_saeb 0 xc2_na 1 xc2_pe 1 xkq_na 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xkq_ne 2 xkq_pa 3}
+    3.psd {c1b 0 c1bk 0 n0 0 n2 0 xc1b_na 0 xc1b_pe 0 atb 1 btb 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1}
     3.gate {atb 0 btb 0 n3 0 af 1 at 1 bt 1 n1 1 bf 2 c1b 2 oe 2 n0 3 n2 4 c1bk 5 oebb 5}
-    3.nsd {atb 0 btb 0 c1b 0 c1bk 0 n0 0 n2 0 n3 0 xc1b_ne 0 oebb 1 xc1b_na 1 xc1b_pe 1 n1 2 xc1b_pa 2 vss 3}
+    3.nsd {atb 0 btb 0 c1b 0 c1bk 0 n0 0 n2 0 n3 0 xc1b_ne 0 oebb 1 xc1b_na 1 xc1b_pe 1 n1 2 xc1b_pa 2}
 }
 
 # tracks with ends of their own: channel, net, index, left end, right end
@@ -255,6 +255,7 @@ foreach row [array names rows] {
     set base($row.nsd) [expr {$edge(n$row) - 0.35}]
     set stride($row.nsd) [expr {-$track_pitch}]
     set ptop($row) 0.8
+    set nbot($row) 0.8
 }
 
 proc track_y {channel index} {
@@ -301,7 +302,7 @@ proc shift {name dx dy} {
 # device on its contact heads and not on its gate, so the contact label sets
 # the row edge. A mirrored device starts at x from the right-hand edge.
 proc place {row name kind key drain gate source x finger mirrored} {
-    global size pins ties ptop edge width
+    global size pins ties rails ptop nbot edge width
     lassign $size($key) w l ng
     set fw [expr {double($w) / $ng}]
     # Source and drain stripes get no second metal of their own, to keep
@@ -343,10 +344,17 @@ proc place {row name kind key drain gate source x finger mirrored} {
     set reach [expr {max(0.0, $half - 0.22) * ($kind eq "p" ? 1 : -1)}]
     for {set k 0} {$k <= $ng} {incr k} {
         set net [expr {$k % 2 ? $source : $drain}]
-        lappend pins [list $net $channel [grid [expr {$ox + $xd + $k * $pitch}]] [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind $ye [expr {2 * $half}]]
+        set px [grid [expr {$ox + $xd + $k * $pitch}]]
+        if {$net eq ($kind eq "p" ? "vdd" : "vss")} {
+            lappend rails $row $kind $px [expr {$kind eq "p" ? $ye + 2 * $half - 0.1 : $ye - 2 * $half + 0.1}]
+        } else {
+            lappend pins [list $net $channel $px [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind $ye [expr {2 * $half}]]
+        }
     }
     if {$kind eq "p"} {
         set ptop($row) [expr {max($ptop($row), 2 * $half)}]
+    } else {
+        set nbot($row) [expr {max($nbot($row), 2 * $half)}]
     }
     set gx [grid [expr {$ng == 1 ? $ox + $xg : $ox + $xd + ($finger + 0.5) * $pitch}]]
     set gy [grid [expr {$oy + $yg}]]
@@ -371,13 +379,13 @@ proc draw_tap {kind x y} {
         set yc [expr {$y - 0.4}]
     }
     draw m1 [expr {$xc - 0.13}] [expr {$yc - 0.38}] [expr {$xc + 0.13}] [expr {$yc + 0.38}]
-    draw via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
     return [grid $yc]
 }
 
 # devices and taps
 set pins {}
 set ties {}
+set rails {}
 foreach {origin mirrored devices} $blocks {
     foreach {row name kind key drain gate source x finger} $devices {
         place $row $name $kind $key $drain $gate $source [expr {$origin + $x}] $finger $mirrored
@@ -385,11 +393,24 @@ foreach {origin mirrored devices} $blocks {
 }
 foreach row [array names rows] {
     foreach x $tap_columns {
-        set yc [draw_tap p $x $edge(p$row)]
-        lappend pins [list vdd $row.psd [expr {$x + 0.15}] $yc 0 p [expr {$yc - 0.35}] 0.6]
-        set yc [draw_tap n $x $edge(n$row)]
-        lappend pins [list vss $row.nsd [expr {$x + 0.15}] $yc 0 n [expr {$yc + 0.35}] 0.6]
+        lappend rails $row p [expr {$x + 0.15}] [draw_tap p $x $edge(p$row)]
+        lappend rails $row n [expr {$x + 0.15}] [draw_tap n $x $edge(n$row)]
     }
+}
+
+# supply rails
+# Every source on a supply and every tap reaches a first-metal rail beyond
+# its row, so that no supply stub runs beside a drain stub.
+foreach row [array names rows] {
+    set rail(p$row) [grid [expr {$edge(p$row) + $ptop($row) + 0.45}]]
+    set rail(n$row) [grid [expr {$edge(n$row) - $nbot($row) - 0.45}]]
+    foreach kind {p n} {
+        draw m1 0.0 [expr {$rail($kind$row) - 0.15}] $width [expr {$rail($kind$row) + 0.15}]
+    }
+}
+foreach {row kind px py} $rails {
+    set ry $rail($kind$row)
+    draw m1 [expr {$px - 0.08}] [expr {min($py, $ry)}] [expr {$px + 0.08}] [expr {max($py, $ry)}]
 }
 
 # track pieces
@@ -466,6 +487,11 @@ foreach pin $pins {
 set joined {}
 foreach riser $risers {
     lassign $riser net rx
+    if {$net in {vdd vss}} {
+        set kind [expr {$net eq "vdd" ? "p" : "n"}]
+        dict set rises $riser [lmap row {1 2 3} {set rail($kind$row)}]
+        continue
+    }
     set ys {}
     foreach channel $order {
         if {[joins $riser $channel] && [set y [piece_of $channel $net $rx]] ne ""} {
@@ -500,6 +526,8 @@ foreach first $pins {
 
 # clamp ties
 foreach {gy gx sx sy} $ties {
+    draw m1 [expr {$sx - 0.13}] [expr {$sy - 0.2}] [expr {$sx + 0.13}] [expr {$sy + 0.2}]
+    draw via1 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
     draw m2 [expr {min($gx, $sx) - 0.1}] [expr {$gy - 0.145}] [expr {max($gx, $sx) + 0.1}] [expr {$gy + 0.145}]
     draw m2 [expr {$sx - 0.1}] [expr {min($gy, $sy) - 0.145}] [expr {$sx + 0.1}] [expr {max($gy, $sy) + 0.145}]
 }
@@ -551,6 +579,12 @@ foreach pin $pins {
 dict for {riser ys} $rises {
     set rx [lindex $riser 1]
     foreach ty $ys {
+        if {[lindex $riser 0] in {vdd vss}} {
+            draw via1 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
+            draw m2 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
+            draw via2 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
+            draw m3 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
+        }
         draw via3 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
         draw m4 [expr {$rx - 0.19}] [expr {$ty - 0.19}] [expr {$rx + 0.19}] [expr {$ty + 0.19}]
         draw via4 [expr {$rx - 0.1}] [expr {$ty - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.1}]
@@ -574,6 +608,12 @@ foreach net [concat $ports $named] {
     lappend labels $net $net
 }
 foreach {text net} $labels {
+    if {$net in {vdd vss}} {
+        box 0.1um [um $rail([expr {$net eq "vdd" ? "p1" : "n1"}])] 0.1um [um $rail([expr {$net eq "vdd" ? "p1" : "n1"}])]
+        label $net c metal1
+        port make [incr index]
+        continue
+    }
     set found [lsearch -inline -index 1 -exact $pieces $net]
     if {$found eq ""} {
         fail "no track to label $net"
