@@ -245,12 +245,12 @@ With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upse
 Compact read path no faster than the long row
 ---------------------------------------------
 
-The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart (below), the penalty is 185.4 ps at ss with 192.9 fF of wiring (commit 7371933).
+The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart and the supply stubs replaced by rails (both below), the penalty is 173.5 ps at ss with 184.8 fF of wiring (commit be43d3a).
 
 Wiring floor of the generated devices
 -------------------------------------
 
-The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 192.9 fF. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
+The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 184.8 fF. The same extraction of the final layout gives 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
 
 Riser coupling
 --------------
@@ -266,3 +266,8 @@ Stale layout judged after a script error
 ----------------------------------------
 
 A Tcl error in layout/readpath.tcl (a track table with an unbalanced brace) stopped Magic before it wrote anything, but Magic still ended with status 0 and the previous build/layout/readpath.mag stayed in place. make found the file and signoff judged the earlier layout. The layout target now deletes the layout before it runs Magic, so a script that stops leaves no layout and make fails.
+
+Supply stubs beside drain stubs
+-------------------------------
+
+Every source on VDD or VSS first took its own second-metal stub to a supply track over its row. In a multi-finger device those stubs run beside the drain stubs of the same device over most of the finger, and the supply tracks were the first tracks over each row, so every riser between a row's source and drain tracks had to step over them. Moving the supply tracks to the outer edge of each row took the penalty at ss from 185.4 ps to 176.1 ps and the wiring from 192.9 fF to 187.2 fF (signoff run signoff/readpath.toml, extracted layout). Replacing the supply stubs and tracks by first-metal rails beyond each row, which every supply source and tap reaches along its own stripe, took them to 173.5 ps and 184.8 fF. The clamp ties then lost the via that the supply stub had given their source, and LVS found the clamp gates open until the tie got its own via.
