@@ -68,6 +68,10 @@ array set rows {
 set track_pitch 0.7
 
 # devices: row, name, kind, size, drain, gate, source, x, gate finger
+# The isolation pair and the two latch pairs each sit side by side in one
+# orientation. The kit's rules ask for no dummies at row ends, so none are
+# drawn. Row 1 leaves about 1.4 um beside each latch for wider latch devices
+# or one more device.
 proc sense_amplifier {p out outb} {
     return [list \
         1 ${p}_xiso0 p sa.xiso0 dl sae ${p}_x 0.0 0 \

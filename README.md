@@ -87,6 +87,7 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 | `make strike-sweep` | strike time swept through a read on the model at tt and ss, with the transistor strike bench's delay | doc/strike_sweep_model.rst |
 | `make strike-sweep-transistor` | strike time swept through both reads of the transistor strike bench at tt and ss | doc/strike_sweep.rst |
 | `make plots` | read waveforms at tt and ss, penalty and access time at the five corners | doc/*.png |
+| `make wiring` | wiring capacitance of each net of the extracted read path, largest first, with the total | printed only |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
 
