@@ -61,8 +61,8 @@ set c2 8.8
 set tap_columns {0.0 8.1 25.41 33.51}
 # row: p-row edge, gate tracks
 array set rows {
-    1 {30.4 4}
-    2 {19.9 5}
+    1 {29.84 4}
+    2 {19.62 5}
     3 {8.4 6}
 }
 set track_pitch 0.7
@@ -185,7 +185,7 @@ set tracks {
     1.gate {n0 0 n2 0 xsaa_x 0 xsaa_xb 0 xsab_x 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 sae 3}
     1.nsd {c1a 0 c1ak 0 xc1a_ne 0 xsaa_xb 0 xsab_xb 0 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_tail 1 xc1a_pa 2 xsaa_x 2 xsab_x 2}
     2.psd {at 0 bt 0 oebq 0 q 0 xc2_pe 0 xsaa_saeb 0 xsab_saeb 0 xc2_ne 1 xc2_pa 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xc2_na 2 xkq_pa 2 xkq_na 3 xkq_ne 3}
-    2.gate {n1 0 n3 0 xsaa_xb 0 xsab_xb 0 c1a 1 xsaa_saeb 1 xsab_saeb 1 c1b 2 xsaa_x 2 xsab_x 2 oe 3 oebq 4}
+    2.gate {n3 0 oebq 0 xsaa_xb 0 xsab_xb 0 oe 1 xsaa_saeb 1 xsab_saeb 1 n1 2 xsaa_x 2 xsab_x 2 c1a 3 c1b 4}
     2.nsd {at 0 bt 0 oebq 0 q 0 xc2_ne 0 xc2_pa 0 xsaa_saeb 0 xsab_saeb 0 xc2_na 1 xc2_pe 1 xkq_na 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xkq_ne 2 xkq_pa 3}
     3.psd {c1b 0 c1bk 0 n0 0 n2 0 xc1b_na 0 xc1b_pe 0 atb 1 btb 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1}
     3.gate {atb 0 btb 0 n3 0 af 1 at 1 bt 1 n1 1 bf 2 c1b 2 oe 2 n0 3 n2 4 c1bk 5 oebb 5}
@@ -246,15 +246,13 @@ proc fail {message} {
 }
 
 # row edges and track heights
-# The gate tracks keep 0.9 um from either row edge, so that a gate stub that
-# runs on past the outermost track clears the clamp ties of the facing row.
 foreach row [array names rows] {
     lassign $rows($row) yp count
     set edge(p$row) $yp
-    set edge(n$row) [expr {$yp - 1.8 - ($count - 1) * $track_pitch}]
+    set edge(n$row) [expr {$yp - 1.52 - ($count - 1) * $track_pitch}]
     set base($row.psd) [expr {$yp + 0.35}]
     set stride($row.psd) $track_pitch
-    set base($row.gate) [expr {$yp - 0.9}]
+    set base($row.gate) [expr {$yp - 0.76}]
     set stride($row.gate) [expr {-$track_pitch}]
     set base($row.nsd) [expr {$edge(n$row) - 0.35}]
     set stride($row.nsd) [expr {-$track_pitch}]
@@ -364,7 +362,7 @@ proc place {row name kind key drain gate source x finger mirrored} {
     set gy [grid [expr {$oy + $yg}]]
     if {$gate eq $source && $ng == 1} {
         # a clamp ties its gate to its own source on second metal
-        lappend ties $gy $gx [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
+        lappend ties $row $kind $gy $gx [grid [expr {$ox + $xd + $pitch}]] [grid [expr {$oy + $yd + $reach}]]
     } else {
         lappend pins [list $gate $row.gate $gx $gy 0 $kind]
     }
@@ -528,8 +526,21 @@ foreach first $pins {
     }
 }
 
+# A gate stub that runs on past the outermost track must clear the clamp
+# ties of the facing row.
+foreach {row kind gy gx sx sy} $ties {
+    foreach pin $pins {
+        lassign $pin net channel px py narrow kind2
+        if {$channel ne "$row.gate" || $kind2 eq $kind || $px < min($gx, $sx) - 0.51 || $px > max($gx, $sx) + 0.51} continue
+        set end [expr {[piece_of $channel $net $px] + ($kind eq "p" ? 0.15 : -0.15)}]
+        if {abs($end - $gy) < 0.36} {
+            fail "the gate stub of $net meets a clamp tie at x = $px in $channel"
+        }
+    }
+}
+
 # clamp ties
-foreach {gy gx sx sy} $ties {
+foreach {row kind gy gx sx sy} $ties {
     draw m1 [expr {$sx - 0.13}] [expr {$sy - 0.2}] [expr {$sx + 0.13}] [expr {$sy + 0.2}]
     draw via1 [expr {$sx - 0.1}] [expr {$sy - 0.1}] [expr {$sx + 0.1}] [expr {$sy + 0.1}]
     draw m2 [expr {min($gx, $sx) - 0.1}] [expr {$gy - 0.145}] [expr {max($gx, $sx) + 0.1}] [expr {$gy + 0.145}]
