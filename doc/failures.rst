@@ -245,12 +245,12 @@ With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upse
 Compact read path no faster than the long row
 ---------------------------------------------
 
-The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart and the supply stubs replaced by rails (both below), the penalty is 173.5 ps at ss with 184.8 fF of wiring (commit be43d3a).
+The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart, the supply stubs replaced by rails and the gate channels closed up (all below), the penalty is 171.0 ps at ss with 182.9 fF of wiring.
 
 Wiring floor of the generated devices
 -------------------------------------
 
-The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 184.8 fF. The same extraction of the final layout gives 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
+The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 182.9 fF. The same extraction of the railed layout (184.8 fF) gave 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
 
 Riser coupling
 --------------
@@ -260,7 +260,7 @@ A second riser for each DICE node, from the port rows straight up to C1a and dow
 Gate stub against a clamp tie
 -----------------------------
 
-With the gate tracks 0.76 um from the row edge, a PMOS gate stub that ran on 0.15 um past the lowest track of row 2 came 0.105 um from the second-metal tie of an NMOS clamp below it, and DRC reported M2.b (0.21 um). The gate tracks now keep 0.9 um from either row edge, which costs 0.28 um of height a row.
+With the gate tracks 0.76 um from the row edge, a PMOS gate stub that ran on 0.15 um past the lowest track of row 2 came 0.105 um from the second-metal tie of an NMOS clamp below it, and DRC reported M2.b (0.21 um). The gate tracks were first moved to 0.9 um from either row edge, which cost 0.28 um of height a row and lengthened every gate stub and riser. They are back at 0.76 um: a gate whose stub would pass a clamp tie of the facing row takes no outermost track, and the layout script stops if one does. With the rows closed up again, the penalty at ss went from 173.5 ps to 171.0 ps and the wiring from 184.8 fF to 182.9 fF (signoff run signoff/readpath.toml, extracted layout).
 
 Stale layout judged after a script error
 ----------------------------------------
