@@ -199,6 +199,7 @@ set cut {
 }
 
 # risers on fifth metal: net, x, first and last channel joined
+# The VDD and VSS risers land on the supply rails of every row instead.
 set risers {
     xsaa_saeb 1.0 2.psd 2.nsd   sae 1.6 1.gate 2.gate   at 2.75 2.psd 3.gate
     xsaa_xb 3.4 1.psd 2.gate   atb 3.4 3.psd 3.nsd   af 4.1 2.psd 3.gate
