@@ -2,10 +2,10 @@
 array set size {
     sa.xiso0   {1.0  0.13 1}
     sa.xiso1   {1.0  0.13 1}
-    sa.xn0     {1.6  0.32 1}
-    sa.xn1     {1.6  0.32 1}
-    sa.xp0     {1.0  0.5  1}
-    sa.xp1     {1.0  0.5  1}
+    sa.xn0     {3.9  0.13 2}
+    sa.xn1     {3.9  0.13 2}
+    sa.xp0     {3.85 0.13 2}
+    sa.xp1     {3.85 0.13 2}
     sa.xtail   {1.5  0.13 1}
     sa.xsaep   {0.8  0.13 1}
     sa.xsaen   {0.6  0.13 1}
@@ -70,17 +70,17 @@ set track_pitch 0.7
 # devices: row, name, kind, size, drain, gate, source, x, gate finger
 # The isolation pair and the two latch pairs each sit side by side in one
 # orientation. The kit's rules ask for no dummies at row ends, so none are
-# drawn. Row 1 leaves about 1.4 um beside each latch for wider latch devices
-# or one more device.
+# drawn. Each latch node takes the shared middle stripe of its two-finger
+# devices. Row 1 leaves about 4.5 um between C1a and each latch.
 proc sense_amplifier {p out outb} {
     return [list \
         1 ${p}_xiso0 p sa.xiso0 dl sae ${p}_x 0.0 0 \
         1 ${p}_xiso1 p sa.xiso1 dlb sae ${p}_xb 1.21 0 \
-        1 ${p}_xp0 p sa.xp0 ${p}_x ${p}_xb vdd 2.42 0 \
-        1 ${p}_xp1 p sa.xp1 ${p}_xb ${p}_x vdd 4.0 0 \
+        1 ${p}_xp0 p sa.xp0 vdd ${p}_xb ${p}_x 2.42 0 \
+        1 ${p}_xp1 p sa.xp1 vdd ${p}_x ${p}_xb 4.14 0 \
         1 ${p}_xtail n sa.xtail ${p}_tail sae vss 1.21 0 \
-        1 ${p}_xn0 n sa.xn0 ${p}_x ${p}_xb ${p}_tail 2.51 0 \
-        1 ${p}_xn1 n sa.xn1 ${p}_xb ${p}_x ${p}_tail 4.09 0 \
+        1 ${p}_xn0 n sa.xn0 ${p}_tail ${p}_xb ${p}_x 2.42 0 \
+        1 ${p}_xn1 n sa.xn1 ${p}_tail ${p}_x ${p}_xb 4.14 0 \
         2 ${p}_xsaep p sa.xsaep ${p}_saeb sae vdd 0.0 0 \
         2 ${p}_xhead p sa.xhead ${p}_os ${p}_saeb vdd 1.97 1 \
         2 ${p}_xop1 p sa.xop1 $outb ${p}_x ${p}_os 3.69 0 \

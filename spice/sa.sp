@@ -4,10 +4,12 @@ xiso0 dl sae x vdd sg13_lv_pmos w=1.0u l=0.13u       ; resets the latch from DL 
 xiso1 dlb sae xb vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * latch
-xn0 x xb tail vss sg13_lv_nmos w=1.6u l=0.32u         ; 0.51 um2, about 7.7 mV of pair offset sigma
-xn1 xb x tail vss sg13_lv_nmos w=1.6u l=0.32u
-xp0 x xb vdd vdd sg13_lv_pmos w=1.0u l=0.5u           ; 0.5 um2, about 4.4 mV of pair offset sigma
-xp1 xb x vdd vdd sg13_lv_pmos w=1.0u l=0.5u
+* Short and wide at the former gate areas, so the offset stays and a resolved latch restores more
+* than the 0.27 mA peak of a 100 fC strike at ss while SAE is high.
+xn0 x xb tail vss sg13_lv_nmos w=3.9u l=0.13u ng=2    ; 0.51 um2, about 7.7 mV of pair offset sigma
+xn1 xb x tail vss sg13_lv_nmos w=3.9u l=0.13u ng=2
+xp0 x xb vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=2    ; 0.5 um2, about 4.4 mV of pair offset sigma, 0.45 mA at ss
+xp1 xb x vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=2
 xtail tail sae vss vss sg13_lv_nmos w=1.5u l=0.13u    ; about the pair width, so the tail never sets the resolution time
 
 * sae inverter for the output gates
