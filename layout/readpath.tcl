@@ -83,14 +83,14 @@ proc sense_amplifier {p out outb} {
         1 ${p}_xn1 n sa.xn1 ${p}_tail ${p}_x ${p}_xb 4.14 0 \
         2 ${p}_xsaep p sa.xsaep ${p}_saeb sae vdd 0.0 0 \
         2 ${p}_xhead p sa.xhead ${p}_os ${p}_saeb vdd 1.97 1 \
-        2 ${p}_xop1 p sa.xop1 $outb ${p}_x ${p}_os 3.69 0 \
-        2 ${p}_xop0 p sa.xop0 $out ${p}_xb ${p}_os 4.9 0 \
+        2 ${p}_xop0 p sa.xop0 $out ${p}_xb ${p}_os 3.69 0 \
+        2 ${p}_xop1 p sa.xop1 $outb ${p}_x ${p}_os 4.9 0 \
         2 ${p}_xsaen n sa.xsaen ${p}_saeb sae vss 0.0 0 \
         2 ${p}_xjos n sa.xjos ${p}_os vss vss 1.21 0 \
-        2 ${p}_xon1s n sa.xon1s $outb ${p}_saeb vss 2.48 0 \
-        2 ${p}_xon1 n sa.xon1 $outb ${p}_x vss 3.69 0 \
-        2 ${p}_xon0 n sa.xon0 $out ${p}_xb vss 4.9 0 \
-        2 ${p}_xon0s n sa.xon0s $out ${p}_saeb vss 6.11 0]
+        2 ${p}_xon0s n sa.xon0s $out ${p}_saeb vss 2.48 0 \
+        2 ${p}_xon0 n sa.xon0 $out ${p}_xb vss 3.69 0 \
+        2 ${p}_xon1 n sa.xon1 $outb ${p}_x vss 4.9 0 \
+        2 ${p}_xon1s n sa.xon1s $outb ${p}_saeb vss 6.11 0]
 }
 
 proc dice_half {s true false node next previous other} {
@@ -134,8 +134,9 @@ proc stage_one {row s a b} {
         $row xk${s}0n n keep.n0 ${y}k $y vss 11.57 0]]
 }
 
-# the keeper c-element sits right of c2, its clamps first in the n row
-# to clear the enable pair
+# The keeper C-element sits right of C2 with its output pair first, to keep
+# Q short. Each row ends in an enable device, since a clamp's contact heads
+# would come too close to the tap beyond it.
 proc stage_two {} {
     return [list \
         2 xoeqp p oe.p oebq oe vdd 0.0 0 \
@@ -150,16 +151,16 @@ proc stage_two {} {
         2 xc2_xna n c2.xna xc2_na c1a xc2_ne 5.73 0 \
         2 xc2_xjpa n clamp xc2_pa vss vss 7.45 0 \
         2 xc2_xnb n c2.xnb q c1b xc2_na 8.72 0 \
-        2 xkq_xpe p kq.xpe xkq_pe oebq vdd 10.44 0 \
-        2 xkq_xjne p clamp xkq_ne vdd vdd 11.65 0 \
-        2 xkq_xpa p kq.xpa xkq_pa n1 xkq_pe 12.92 0 \
-        2 xkq_xjna p clamp xkq_na vdd vdd 14.13 0 \
-        2 xkq_xpb p kq.xpb q n3 xkq_pa 15.4 0 \
-        2 xkq_xjpe n clamp xkq_pe vss vss 10.44 0 \
-        2 xkq_xne n kq.xne xkq_ne oe vss 11.71 0 \
-        2 xkq_xna n kq.xna xkq_na n1 xkq_ne 12.92 0 \
-        2 xkq_xjpa n clamp xkq_pa vss vss 14.13 0 \
-        2 xkq_xnb n kq.xnb q n3 xkq_na 15.4 0]
+        2 xkq_xpb p kq.xpb q n3 xkq_pa 10.6 0 \
+        2 xkq_xjna p clamp xkq_na vdd vdd 11.87 0 \
+        2 xkq_xpa p kq.xpa xkq_pa n1 xkq_pe 13.08 0 \
+        2 xkq_xjne p clamp xkq_ne vdd vdd 14.35 0 \
+        2 xkq_xpe p kq.xpe xkq_pe oebq vdd 15.56 0 \
+        2 xkq_xnb n kq.xnb q n3 xkq_na 10.6 0 \
+        2 xkq_xjpa n clamp xkq_pa vss vss 11.81 0 \
+        2 xkq_xna n kq.xna xkq_na n1 xkq_ne 13.08 0 \
+        2 xkq_xjpe n clamp xkq_pe vss vss 14.29 0 \
+        2 xkq_xne n kq.xne xkq_ne oe vss 15.56 0]
 }
 
 # blocks: origin, mirrored, devices
@@ -185,7 +186,7 @@ set tracks {
     1.gate {n0 0 n2 0 xsaa_x 0 xsaa_xb 0 xsab_x 0 xsab_xb 0 c1ak 1 oe 1 c1a 2 oeba 2 sae 3}
     1.nsd {c1a 0 c1ak 0 xc1a_ne 0 xsaa_xb 0 xsab_xb 0 oeba 1 xc1a_na 1 xc1a_pe 1 xsaa_tail 1 xsab_tail 1 xc1a_pa 2 xsaa_x 2 xsab_x 2}
     2.psd {at 0 bt 0 oebq 0 q 0 xc2_pe 0 xsaa_saeb 0 xsab_saeb 0 xc2_ne 1 xc2_pa 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xc2_na 2 xkq_pa 2 xkq_na 3 xkq_ne 3}
-    2.gate {n3 0 oebq 0 xsaa_xb 0 xsab_xb 0 oe 1 xsaa_saeb 1 xsab_saeb 1 n1 2 xsaa_x 2 xsab_x 2 c1a 3 c1b 4}
+    2.gate {oebq 0 xsaa_xb 0 xsab_xb 0 oe 1 xsaa_saeb 1 xsab_saeb 1 n1 2 xsaa_x 2 xsab_x 2 c1a 3 c1b 4 n3 4}
     2.nsd {at 0 bt 0 oebq 0 q 0 xc2_ne 0 xc2_pa 0 xsaa_saeb 0 xsab_saeb 0 xc2_na 1 xc2_pe 1 xkq_na 1 xkq_pe 1 xsaa_os 1 xsab_os 1 af 2 bf 2 xkq_ne 2 xkq_pa 3}
     3.psd {c1b 0 c1bk 0 n0 0 n2 0 xc1b_na 0 xc1b_pe 0 atb 1 btb 1 n1 1 n3 1 oebb 1 xc1b_ne 1 xc1b_pa 1}
     3.gate {atb 0 btb 0 n3 0 af 1 at 1 bt 1 n1 1 bf 2 c1b 2 oe 2 n0 3 n2 4 c1bk 5 oebb 5}
@@ -211,10 +212,10 @@ set risers {
     xc1b_pe 14.7 3.psd 3.nsd   vdd 15.35 1.psd 3.psd
     xc2_pa 16.05 2.psd 2.nsd   vss 16.7 1.nsd 3.nsd   xc1a_pa 17.3 1.psd 1.nsd
     xc2_na 17.3 2.psd 2.nsd   xc1b_pa 17.3 3.psd 3.nsd
-    xc1a_na 17.95 1.psd 1.nsd   xc1b_na 17.95 3.psd 3.nsd   q 18.7 2.psd 2.nsd
-    c1b 19.45 2.gate 3.nsd   c1a 20.05 1.psd 2.gate   xkq_pe 20.7 2.psd 2.nsd
-    xkq_ne 21.3 2.psd 2.nsd   c1ak 22.4 1.psd 1.nsd   c1bk 22.4 3.psd 3.nsd
-    xkq_na 22.5 2.psd 2.nsd   xkq_pa 23.1 2.psd 2.nsd   n3 25.81 2.gate 3.nsd
+    xc1a_na 17.95 1.psd 1.nsd   xc1b_na 17.95 3.psd 3.nsd   q 18.2 2.psd 2.nsd
+    c1b 19.0 2.gate 3.nsd   c1a 20.05 1.psd 2.gate   xkq_pa 20.86 2.psd 2.nsd
+    xkq_na 21.46 2.psd 2.nsd   c1ak 22.4 1.psd 1.nsd   c1bk 22.4 3.psd 3.nsd
+    xkq_ne 22.66 2.psd 2.nsd   xkq_pe 23.26 2.psd 2.nsd   n3 25.81 2.gate 3.nsd
     n2 27.16 1.gate 3.nsd   xsab_os 28.41 2.psd 2.nsd
     xsab_x 29.06 1.psd 2.gate   bf 29.71 2.psd 3.gate
     xsab_xb 30.41 1.psd 2.gate   btb 30.41 3.psd 3.nsd   bt 31.06 2.psd 3.gate
