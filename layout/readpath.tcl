@@ -33,8 +33,8 @@ array set size {
     c1.xpa     {3.4  0.13 2}
     c1.xpb     {3.4  0.13 2}
     c1.xne     {8.0  0.13 4}
-    c1.xna     {2.2  0.13 1}
-    c1.xnb     {2.2  0.13 1}
+    c1.xna     {2.6  0.13 2}
+    c1.xnb     {2.6  0.13 2}
     c2.xpe     {15.0 0.13 5}
     c2.xpa     {5.0  0.13 2}
     c2.xpb     {5.0  0.13 2}
@@ -68,6 +68,9 @@ array set rows {
 set track_pitch 0.7
 
 # devices: row, name, kind, size, drain, gate, source, x, gate finger
+# The drain column names a device's even stripes and the source column its
+# odd ones, so a switching node is entered as the source of a two-finger
+# device to take only the shared middle stripe.
 # The isolation pair and the two latch pairs each sit side by side in one
 # orientation. The kit's rules ask for no dummies at row ends, so none are
 # drawn. Each latch node takes the shared middle stripe of its two-finger
@@ -97,7 +100,7 @@ proc dice_half {s true false node next previous other} {
     set bar ${s}tb
     return [list \
         3 xdice_x${s}tp p dice.xtp $bar $true vdd 1.45 0 \
-        3 xdice_xwp$s p dice.xwp $node $bar vdd 2.66 0 \
+        3 xdice_xwp$s p dice.xwp vdd $bar $node 2.66 0 \
         3 xdice_xp_$node p dice.xp $node $previous vdd 4.38 0 \
         3 xdice_xp_$next p dice.xp $next $node vdd 5.59 0 \
         3 xdice_x${s}tn n dice.xtn $bar $true vss 1.45 0 \
@@ -114,12 +117,12 @@ proc c_element {row p stage a b oeb y} {
         $row ${p}_xjne p clamp ${p}_ne vdd vdd 3.95 0 \
         $row ${p}_xpa p $stage.xpa ${p}_pa $a ${p}_pe 5.22 0 \
         $row ${p}_xjna p clamp ${p}_na vdd vdd 6.94 0 \
-        $row ${p}_xpb p $stage.xpb $y $b ${p}_pa 8.21 0 \
+        $row ${p}_xpb p $stage.xpb ${p}_pa $b $y 8.21 0 \
         $row ${p}_xne n $stage.xne ${p}_ne oe vss 1.21 3 \
         $row ${p}_xjpe n clamp ${p}_pe vss vss 3.95 0 \
-        $row ${p}_xna n $stage.xna ${p}_na $a ${p}_ne 5.22 0 \
-        $row ${p}_xjpa n clamp ${p}_pa vss vss 6.43 0 \
-        $row ${p}_xnb n $stage.xnb $y $b ${p}_na 8.21 0]
+        $row ${p}_xna n $stage.xna ${p}_ne $a ${p}_na 5.22 0 \
+        $row ${p}_xjpa n clamp ${p}_pa vss vss 6.94 0 \
+        $row ${p}_xnb n $stage.xnb ${p}_na $b $y 8.21 0]
 }
 
 proc stage_one {row s a b} {
@@ -145,12 +148,12 @@ proc stage_two {} {
         2 xc2_xjne p clamp xc2_ne vdd vdd 4.46 0 \
         2 xc2_xpa p c2.xpa xc2_pa c1a xc2_pe 5.73 0 \
         2 xc2_xjna p clamp xc2_na vdd vdd 7.45 0 \
-        2 xc2_xpb p c2.xpb q c1b xc2_pa 8.72 0 \
+        2 xc2_xpb p c2.xpb xc2_pa c1b q 8.72 0 \
         2 xc2_xne n c2.xne xc2_ne oe vss 1.21 3 \
         2 xc2_xjpe n clamp xc2_pe vss vss 3.95 0 \
         2 xc2_xna n c2.xna xc2_na c1a xc2_ne 5.73 0 \
         2 xc2_xjpa n clamp xc2_pa vss vss 7.45 0 \
-        2 xc2_xnb n c2.xnb q c1b xc2_na 8.72 0 \
+        2 xc2_xnb n c2.xnb xc2_na c1b q 8.72 0 \
         2 xkq_xpb p kq.xpb q n3 xkq_pa 10.6 0 \
         2 xkq_xjna p clamp xkq_na vdd vdd 11.87 0 \
         2 xkq_xpa p kq.xpa xkq_pa n1 xkq_pe 13.08 0 \

@@ -15,8 +15,8 @@ xoeqn oebq oe vss vss sg13_lv_nmos w=2.0u l=0.13u
 xoeqp oebq oe vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 
 * stage 1, inputs in opposite stack order
-xc1a n0 n2 oe oeba c1a vdd vss celem wn=2.2u wp=3.4u wen=8.0u wep=12.0u ngp=2 ngen=4 ngep=4    ; fast edges into c2, rails three times wider since they cost no switching
-xc1b n2 n0 oe oebb c1b vdd vss celem wn=2.2u wp=3.4u wen=8.0u wep=12.0u ngp=2 ngen=4 ngep=4
+xc1a n0 n2 oe oeba c1a vdd vss celem wn=2.6u wp=3.4u wen=8.0u wep=12.0u ngn=2 ngp=2 ngen=4 ngep=4    ; fast edges into c2, nmos 2.6 um so that Q rises about as late as it falls at ss, rails three times wider since they cost no switching
+xc1b n2 n0 oe oebb c1b vdd vss celem wn=2.6u wp=3.4u wen=8.0u wep=12.0u ngn=2 ngp=2 ngen=4 ngep=4
 
 * stage 1 keepers
 xka0n c1ak c1a vss vss sg13_lv_nmos w=0.15u l=0.13u
