@@ -68,13 +68,11 @@ array set rows {
 set track_pitch 0.7
 
 # devices: row, name, kind, size, drain, gate, source, x, gate finger
-# The drain column names a device's even stripes and the source column its
-# odd ones, so a switching node is entered as the source of a two-finger
-# device to take only the shared middle stripe.
-# The isolation pair and the two latch pairs each sit side by side in one
-# orientation. The kit's rules ask for no dummies at row ends, so none are
-# drawn. Each latch node takes the shared middle stripe of its two-finger
-# devices. Row 1 leaves about 4.5 um between C1a and each latch.
+# Drains take a device's even stripes and sources its odd ones, so a
+# switching node is entered as the source of a two-finger device to take only
+# the shared middle stripe. The isolation pair and the two latch pairs each
+# sit side by side in one orientation. The kit's rules ask for no dummies at
+# row ends, so none are drawn.
 proc sense_amplifier {p out outb} {
     return [list \
         1 ${p}_xiso0 p sa.xiso0 dl sae ${p}_x 0.0 0 \
@@ -137,9 +135,8 @@ proc stage_one {row s a b} {
         $row xk${s}0n n keep.n0 ${y}k $y vss 11.57 0]]
 }
 
-# The keeper C-element sits right of C2 with its output pair first, to keep
-# Q short. Each row ends in an enable device, since a clamp's contact heads
-# would come too close to the tap beyond it.
+# the keeper c-element sits right of c2, its output pair first to keep Q
+# short and an enable device last to clear the tap beyond it
 proc stage_two {} {
     return [list \
         2 xoeqp p oe.p oebq oe vdd 0.0 0 \
@@ -261,8 +258,8 @@ foreach row [array names rows] {
     set stride($row.gate) [expr {-$track_pitch}]
     set base($row.nsd) [expr {$edge(n$row) - 0.35}]
     set stride($row.nsd) [expr {-$track_pitch}]
-    set ptop($row) 0.8
-    set nbot($row) 0.8
+    set depth(p$row) 0.8
+    set depth(n$row) 0.8
 }
 
 proc track_y {channel index} {
@@ -309,7 +306,7 @@ proc shift {name dx dy} {
 # device on its contact heads and not on its gate, so the contact label sets
 # the row edge. A mirrored device starts at x from the right-hand edge.
 proc place {row name kind key drain gate source x finger mirrored} {
-    global size pins ties rails ptop nbot edge width
+    global size pins ties rails depth edge width
     lassign $size($key) w l ng
     set fw [expr {double($w) / $ng}]
     # Source and drain stripes get no second metal of their own, to keep
@@ -358,11 +355,7 @@ proc place {row name kind key drain gate source x finger mirrored} {
             lappend pins [list $net $channel $px [grid [expr {$oy + $yd + $reach}]] [expr {$fw < 0.6}] $kind $ye [expr {2 * $half}]]
         }
     }
-    if {$kind eq "p"} {
-        set ptop($row) [expr {max($ptop($row), 2 * $half)}]
-    } else {
-        set nbot($row) [expr {max($nbot($row), 2 * $half)}]
-    }
+    set depth($kind$row) [expr {max($depth($kind$row), 2 * $half)}]
     set gx [grid [expr {$ng == 1 ? $ox + $xg : $ox + $xd + ($finger + 0.5) * $pitch}]]
     set gy [grid [expr {$oy + $yg}]]
     if {$gate eq $source && $ng == 1} {
@@ -409,8 +402,8 @@ foreach row [array names rows] {
 # Every source on a supply and every tap reaches a first-metal rail beyond
 # its row, so that no supply stub runs beside a drain stub.
 foreach row [array names rows] {
-    set rail(p$row) [grid [expr {$edge(p$row) + $ptop($row) + 0.45}]]
-    set rail(n$row) [grid [expr {$edge(n$row) - $nbot($row) - 0.45}]]
+    set rail(p$row) [grid [expr {$edge(p$row) + $depth(p$row) + 0.45}]]
+    set rail(n$row) [grid [expr {$edge(n$row) - $depth(n$row) - 0.45}]]
     foreach kind {p n} {
         draw m1 0.0 [expr {$rail($kind$row) - 0.15}] $width [expr {$rail($kind$row) + 0.15}]
     }
@@ -616,7 +609,7 @@ dict for {riser ys} $rises {
 
 # wells
 foreach row [array names rows] {
-    draw nwell -0.6 [expr {$edge(p$row) - 0.4}] [expr {$width + 0.6}] [expr {$edge(p$row) + $ptop($row) + 0.4}]
+    draw nwell -0.6 [expr {$edge(p$row) - 0.4}] [expr {$width + 0.6}] [expr {$edge(p$row) + $depth(p$row) + 0.4}]
 }
 
 # labels and ports
