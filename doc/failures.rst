@@ -271,3 +271,39 @@ Supply stubs beside drain stubs
 -------------------------------
 
 Every source on VDD or VSS first took its own second-metal stub to a supply track over its row. In a multi-finger device those stubs run beside the drain stubs of the same device over most of the finger, and the supply tracks were the first tracks over each row, so every riser between a row's source and drain tracks had to step over them. Moving the supply tracks to the outer edge of each row took the penalty at ss from 185.4 ps to 176.1 ps and the wiring from 192.9 fF to 187.2 fF (signoff run signoff/readpath.toml, extracted layout). Replacing the supply stubs and tracks by first-metal rails beyond each row, which every supply source and tap reaches along its own stripe, took them to 173.5 ps and 184.8 fF. The clamp ties then lost the via that the supply stub had given their source, and LVS found the clamp gates open until the tie got its own via.
+
+Penalty over its budget with the two-finger latch
+-------------------------------------------------
+
+With the sense-amplifier latch pairs drawn as two-finger minimum-length devices (commit 9ec0a31), the penalty was 169.5 ps at ss_1p08V_125C and 180.2 ps at ss_1p08V_125C_bcs, against the budget of 160 ps and 170 ps. The rising Q set both: its DICE node was 59 ps behind the reference latch node and C1 took 96 ps. A screen that scaled the extracted capacitance of single nets in scratch copies of the penalty deck at ss showed where the time went: halving the wiring of AT and BT took 17 ps from the penalty, of the latch nodes 11 ps, and removing that of Q 17 ps. The fixes below were drawn and run one after the other (penalty bench, signoff sim at both corners, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - ss (ps)
+     - ss, bcs (ps)
+   * - two-finger latch, as drawn before
+     - 169.5
+     - 180.2
+   * - Q keeper with its output pair beside C2, AT (BT) output pair beside its port inverter (commit f988422)
+     - 163.9
+     - 174.3
+   * - N0 and N2 on the middle stripe of the port pull-up, C1a, C1b and Q on the middle stripe of their output devices, C1 data NMOS 2.2 um in two fingers (not committed)
+     - 159.7
+     - 170.0
+   * - the same with the C1 data NMOS at 2.6 um (commit ebe72ca)
+     - 148.6
+     - 158.8
+
+A switching node that takes the two outer stripes of a two-finger device carries twice the junction of one on the shared middle stripe, and the Q keeper had drawn Q about 5.7 um past C2.
+
+Supply rails merged by a taller device
+--------------------------------------
+
+The C1 data NMOS drawn at 2.6 um in one finger moved the VSS rail of row 1 down onto the VDD rail of row 2, which lies 0.45 um beyond the 3.0 um fingers of C2's enable device. The two rails merged into one shape, so KLayout's DRC found nothing, and signoff stopped at extraction with VDD and VSS shorted. A finger in the NMOS row of row 1 may be at most about 2.2 um wide. The device is drawn as two fingers of 1.3 um.
+
+Keeper clamp beside the tap
+---------------------------
+
+The Q keeper, redrawn with its output pair beside C2, first ended its NMOS row in a clamp. A clamp's contact heads are wider than its 0.15 um channel, and at 0.24 um from the tap column the DRC reported Act.b and pSD.d. Each row of the keeper now ends in an enable device, whose diffusion is as wide as its contacts.
