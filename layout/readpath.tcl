@@ -72,7 +72,8 @@ set track_pitch 0.7
 # switching node is entered as the source of a two-finger device to take only
 # the shared middle stripe. The isolation pair and the two latch pairs each
 # sit side by side in one orientation. The kit's rules ask for no dummies at
-# row ends, so none are drawn.
+# row ends, so none are drawn. In row 2 the output devices of AT (BT) come
+# before those of AF (BF), nearer the port inverter that AT drives.
 proc sense_amplifier {p out outb} {
     return [list \
         1 ${p}_xiso0 p sa.xiso0 dl sae ${p}_x 0.0 0 \
