@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Every run named here is a schematic simulation.
+Each note gives what failed, its cause and the fix. Every run named here is a schematic simulation unless the note says otherwise.
 
 DICE write too slow
 -------------------
@@ -265,3 +265,70 @@ Model released a late Q early by rounding
 -----------------------------------------
 
 The model's strike sweep at tt, run by hand on commit 99a06f6 with a strike delay of 42.498 ps, counted 18 upsets for the DICE-node class where the same strikes had been late reads before. A late Q is released by an event that waits until q_release, and the wait is rounded to the 1 ps precision, so with a delay that was not a whole number of picoseconds the event could fire just before q_release, and the release test then kept the old word. The release now takes the time at which the wait ends.
+With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The fix is to place each crossing in its window by its interpolated time. It is not made yet, so the stretch row still prints 1 at ss. The upset at sf (a strike on atb that leaves a stale word) is real, as before.
+
+Compact read path no faster than the long row
+---------------------------------------------
+
+The first compact floor plan of the read path (three rows of two mirrored halves around C1a, C2 and C1b, commit 9d9f77e) extracted 211.5 fF of wiring against 216.2 fF for the long row, and the hardening penalty at ss_1p08V_125C rose from 184.5 ps to 193.6 ps (signoff run signoff/readpath.toml, extracted layout). The DICE nodes cross row 3 on full-width tracks, and the first track order put nodes that move in opposite directions side by side over their whole length (N0 beside N3, N1 beside N2), so their coupling counted about twice. The tracks are now ordered so that no read-path net runs beside one that moves the other way, and the DICE halves sit at the inner edge of their columns. With risers kept apart, the supply stubs replaced by rails and the gate channels closed up (all below), the penalty is 171.0 ps at ss with 182.9 fF of wiring.
+
+Wiring floor of the generated devices
+-------------------------------------
+
+The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 182.9 fF. The same extraction of the railed layout (184.8 fF) gave 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
+
+Riser coupling
+--------------
+
+A second riser for each DICE node, from the port rows straight up to C1a and down to C1b, shortened their tracks in row 1 but raised the wiring on N0 from 15.5 fF to 18.8 fF, and the penalty at ss to 205.9 ps, over the 200 ps limit (signoff run signoff/readpath.toml, extracted layout, not committed). The new riser ran over C2 beside other risers 0.6 um away. Each node keeps one riser, and risers that run side by side over more than one row pair now keep 1.3 um apart, which took the penalty at ss from 186.8 ps to 185.4 ps.
+
+Gate stub against a clamp tie
+-----------------------------
+
+With the gate tracks 0.76 um from the row edge, a PMOS gate stub that ran on 0.15 um past the lowest track of row 2 came 0.105 um from the second-metal tie of an NMOS clamp below it, and DRC reported M2.b (0.21 um). The gate tracks were first moved to 0.9 um from either row edge, which cost 0.28 um of height a row and lengthened every gate stub and riser. They are back at 0.76 um: a gate whose stub would pass a clamp tie of the facing row takes no outermost track, and the layout script stops if one does. With the rows closed up again, the penalty at ss went from 173.5 ps to 171.0 ps and the wiring from 184.8 fF to 182.9 fF (signoff run signoff/readpath.toml, extracted layout).
+
+Stale layout judged after a script error
+----------------------------------------
+
+A Tcl error in layout/readpath.tcl (a track table with an unbalanced brace) stopped Magic before it wrote anything, but Magic still ended with status 0 and the previous build/layout/readpath.mag stayed in place. make found the file and signoff judged the earlier layout. The layout target now deletes the layout before it runs Magic, so a script that stops leaves no layout and make fails.
+
+Supply stubs beside drain stubs
+-------------------------------
+
+Every source on VDD or VSS first took its own second-metal stub to a supply track over its row. In a multi-finger device those stubs run beside the drain stubs of the same device over most of the finger, and the supply tracks were the first tracks over each row, so every riser between a row's source and drain tracks had to step over them. Moving the supply tracks to the outer edge of each row took the penalty at ss from 185.4 ps to 176.1 ps and the wiring from 192.9 fF to 187.2 fF (signoff run signoff/readpath.toml, extracted layout). Replacing the supply stubs and tracks by first-metal rails beyond each row, which every supply source and tap reaches along its own stripe, took them to 173.5 ps and 184.8 fF. The clamp ties then lost the via that the supply stub had given their source, and LVS found the clamp gates open until the tie got its own via.
+
+Penalty over its budget with the two-finger latch
+-------------------------------------------------
+
+With the sense-amplifier latch pairs drawn as two-finger minimum-length devices (commit 9ec0a31), the penalty was 169.5 ps at ss_1p08V_125C and 180.2 ps at ss_1p08V_125C_bcs, against the budget of 160 ps and 170 ps. The rising Q set both: its DICE node was 59 ps behind the reference latch node and C1 took 96 ps. A screen that scaled the extracted capacitance of single nets in scratch copies of the penalty deck at ss showed where the time went: halving the wiring of AT and BT took 17 ps from the penalty, of the latch nodes 11 ps, and removing that of Q 17 ps. The fixes below were drawn and run one after the other (penalty bench, signoff sim at both corners, extracted layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - ss (ps)
+     - ss, bcs (ps)
+   * - two-finger latch, as drawn before
+     - 169.5
+     - 180.2
+   * - Q keeper with its output pair beside C2, AT (BT) output pair beside its port inverter (commit f988422)
+     - 163.9
+     - 174.3
+   * - N0 and N2 on the middle stripe of the port pull-up, C1a, C1b and Q on the middle stripe of their output devices, C1 data NMOS 2.2 um in two fingers (not committed)
+     - 159.7
+     - 170.0
+   * - the same with the C1 data NMOS at 2.6 um (commit ebe72ca)
+     - 148.6
+     - 158.8
+
+A switching node that takes the two outer stripes of a two-finger device carries twice the junction of one on the shared middle stripe, and the Q keeper had drawn Q about 5.7 um past C2.
+
+Supply rails merged by a taller device
+--------------------------------------
+
+The C1 data NMOS drawn at 2.6 um in one finger moved the VSS rail of row 1 down onto the VDD rail of row 2, which lies 0.45 um beyond the 3.0 um fingers of C2's enable device. The two rails merged into one shape, so KLayout's DRC found nothing, and signoff stopped at extraction with VDD and VSS shorted. A finger in the NMOS row of row 1 may be at most about 2.2 um wide. The device is drawn as two fingers of 1.3 um.
+
+Keeper clamp beside the tap
+---------------------------
+
+The Q keeper, redrawn with its output pair beside C2, first ended its NMOS row in a clamp. A clamp's contact heads are wider than its 0.15 um channel, and at 0.24 um from the tap column the DRC reported Act.b and pSD.d. Each row of the keeper now ends in an enable device, whose diffusion is as wide as its contacts.
