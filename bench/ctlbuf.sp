@@ -41,7 +41,7 @@ xbd3 d3 d3_s vdrv 0 sg13g2_buf_2
 xctrl clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra0 ra1 ra2 ra3 cs_i0 cs_i1 cs_i2 cs_i3
 + wd_i0 wd_i1 wd_i2 wd_i3 pre_n_i wlen_i we_i sae_i oe_i vddc 0 ctrl
 xctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2 wd_i3
-+ pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd 0 ctlbuf
++ pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vdd vdd vdd vdd vdd vdd 0 ctlbuf
 
 * line loads as estimated in ctlbuf, one kit gate on the timed lines
 xcpre pre_n 0 cparasitic c=50f

@@ -40,7 +40,7 @@ xbd d d_s vdrv 0 sg13g2_buf_2
 xctrl clk rst_n cen wen a0 a1 a2 a3 a4 a5 d d d d ra0 ra1 ra2 ra3 cs_i0 cs_i1 cs_i2 cs_i3
 + wd_i0 wd_i1 wd_i2 wd_i3 pre_n_i wlen_i we_i sae_i oe_i vddc 0 ctrl
 xctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2 wd_i3
-+ pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd_ctl 0 ctlbuf
++ pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ctlbuf
 xrowdec ra0 ra1 ra2 ra3 cs0 cs1 cs2 cs3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 vdd_row 0 rowdec
 
 * line loads of the four bits as estimated in ctlbuf

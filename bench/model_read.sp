@@ -85,7 +85,7 @@ xpre0 bl0 blb0 pre_n vdd_col precharge
 xpre1 bl1 blb1 pre_n vdd_col precharge
 xpre2 bl2 blb2 pre_n vdd_col precharge
 xpre3 bl3 blb3 pre_n vdd_col precharge
-xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 vss vss pre_n dl dlb vdd_col vss colmux
+xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 vss vss pre_n dl dlb vdd_col vdd_col vss colmux
 xcbl0 bl0 vss cparasitic c=10f
 xcblb0 blb0 vss cparasitic c=10f
 xcbl1 bl1 vss cparasitic c=10f

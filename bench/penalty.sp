@@ -72,7 +72,7 @@ xpre0 bl0 blb0 pre_n vdd precharge
 xpre1 bl1 blb1 pre_n vdd precharge
 xpre2 bl2 blb2 pre_n vdd precharge
 xpre3 bl3 blb3 pre_n vdd precharge
-xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 vss vss pre_n dl dlb vdd vss colmux
+xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 vss vss pre_n dl dlb vdd vdd vss colmux
 xcbl0 bl0 vss cparasitic c=10f
 xcblb0 blb0 vss cparasitic c=10f
 xcbl1 bl1 vss cparasitic c=10f

@@ -19,7 +19,7 @@ xpre0 bl0 blb0 pre_n vdd precharge
 xpre1 bl1 blb1 pre_n vdd precharge
 xpre2 bl2 blb2 pre_n vdd precharge
 xpre3 bl3 blb3 pre_n vdd precharge
-xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 0 0 0 pre_n dl dlb vdd 0 colmux
+xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 0 0 0 pre_n dl dlb vdd vdd 0 colmux
 xdut wd we dl dlb vdd 0 wdrv
 
 * wire loads

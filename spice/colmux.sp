@@ -1,4 +1,4 @@
-.subckt colmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 pre_n dl dlb vdd vss
+.subckt colmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 pre_n dl dlb vdd vdd_dlpre vss
 * column select inverters
 xip0 csb0 cs0 vdd vdd sg13_lv_pmos w=0.40u l=0.13u    ; two 1 um pass gates and local wire, small because every column select carries four of these
 xin0 csb0 cs0 vss vss sg13_lv_nmos w=0.20u l=0.13u
@@ -30,10 +30,10 @@ xpb1 blb1 csb1 dlb vdd sg13_lv_pmos w=1.00u l=0.13u
 xpb2 blb2 csb2 dlb vdd sg13_lv_pmos w=1.00u l=0.13u
 xpb3 blb3 csb3 dlb vdd sg13_lv_pmos w=1.00u l=0.13u
 
-* data-line precharge
-xpdl dl pre_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u    ; resets both sense amplifiers through their isolation devices well before PRE_N rises at ss
-xpdlb dlb pre_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-xeq dl pre_n dlb vdd sg13_lv_pmos w=0.30u l=0.13u    ; equalise only, the pull-ups set the level
+* data-line precharge on its own supply pin, on vdd in the macro
+xpdl dl pre_n vdd_dlpre vdd_dlpre sg13_lv_pmos w=1.20u l=0.13u    ; resets both sense amplifiers through their isolation devices well before PRE_N rises at ss
+xpdlb dlb pre_n vdd_dlpre vdd_dlpre sg13_lv_pmos w=1.20u l=0.13u
+xeq dl pre_n dlb vdd_dlpre sg13_lv_pmos w=0.30u l=0.13u    ; equalise only, the pull-ups set the level
 
 * wire loads
 xccsb0 csb0 vss cparasitic c=2f
