@@ -261,23 +261,50 @@ Energy and leakage
 
 The read energy at tt is 2.48 pJ, over the 1.2 pJ limit. It stays in signoff/pending with three recorded attempts and the analysis that puts it out of reach of this architecture (doc/failures.rst).
 
-.. list-table:: Read energy at tt by block (energy bench, the read that raises every Q)
+The energy bench feeds every part of the macro from its own supply (bench/energy_top.sp, written by ``scripts/gen_top.tcl -split``), so the parts add up to the read energy. The figures below come from ``signoff sim signoff/vouchram.toml energy --corner tt_1p20V_27C`` on the tree of commit 31b049f, with the read path extracted from its layout and the rest as schematic.
+
+.. list-table:: Read energy at tt by part (energy bench, the read that raises every Q)
    :header-rows: 1
 
-   * - Block
-     - Energy (pJ)
+   * - Part
+     - Figure
+     - Energy (fJ)
    * - four read paths
-     - 1.39
-   * - ctlbuf
-     - 0.52
-   * - column mux and data-line precharge
-     - 0.30
+     - readpath_fj
+     - 1,388.6
+   * - data-line precharge in the column muxes
+     - dlpre_fj
+     - 278.7
+   * - SAE driver
+     - sae_fj
+     - 265.5
    * - row decoder
-     - 0.18
-   * - array
-     - 0.09
+     - rowdec_fj
+     - 178.7
+   * - PRE_N driver and delay chain
+     - pre_n_fj
+     - 111.1
+   * - array and bit-line precharge
+     - array_fj
+     - 89.3
+   * - CS drivers
+     - cs_fj
+     - 84.2
+   * - WLEN driver and the delay chain it shares with WE
+     - wlen_fj
+     - 53.5
+   * - column select inverters in the column muxes
+     - colsel_fj
+     - 25.9
+   * - OE driver
+     - oe_fj
+     - 0.7
+   * - WE driver, write data buffers and write drivers
+     - we_fj, wd_fj, wdrv_fj
+     - under 0.1
    * - total
-     - 2.48
+     - read_pj
+     - 2,476.2
 
 The model gives 2.34 pJ for the same read at tt from its block benches, 5.6% below. The standby current with the clock stopped is 0.048 uA at tt and 27 C (0.035 uA from VDD, 0.013 uA from VDDC) and 7.96 uA at ff, 1.32 V, 125 C.
 
