@@ -47,7 +47,7 @@ Measured times
 
 Two runs of ``.ci/run`` in fresh clones on eight cores took 33.4 and 35.8 minutes. Their runs added up to about 206 and 230 core-minutes, taken from the times of each run's files, which is over the 200 core-minutes allowed. The five readback runs shared the eight cores with the other benches and took 28 to 36 minutes each. That is longer than the 19 minutes that the rate of a run on its own gives, and over the 25 minutes budgeted for one run. The pattern is not shortened. Gear integration, which the fs corner needs, is slower than the trapezoidal rule that the ten-cycle timing used.
 
-The elapsed time of each configuration is printed by ``make test``.
+The elapsed time of each configuration is printed by ``make test``. ``.ci/run`` ends with the elapsed time of the whole run and the CPU time (user and system) of every program it ran, in core-minutes, taken from the shell's times of its finished children.
 
 Run with the drawn read path
 ----------------------------
@@ -100,3 +100,109 @@ signoff starts the rows in the order of the configuration, so the readback runs 
      - under 1 minute
    * - planted faults
      - 42 s
+
+Integration method
+------------------
+
+The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the tree of commit b833b14, whose circuits differ only in the supply pins of ctlbuf and colmux, all tied to VDD.
+
+No run stopped. The readback at ff_1p32V_m40C and fs_1p32V_125C was run with both methods, two corners at once for each method, and the whole pattern of 168 cycles was read back without a bit error:
+
+.. list-table:: Readback with gear and with the trapezoidal rule
+   :header-rows: 1
+
+   * - Figure
+     - ff, gear
+     - ff, trap
+     - fs, gear
+     - fs, trap
+   * - run time
+     - 1,812 s
+     - 1,393 s
+     - 1,696 s
+     - 1,357 s
+   * - accepted time points (a cycle)
+     - 15,390 (90)
+     - 11,828 (70)
+     - 14,991 (88)
+     - 11,009 (65)
+   * - bit_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - q_margin_mv
+     - 660.0
+     - 660.0
+     - 660.0
+     - 659.9
+   * - pre_wl_ps
+     - 349.0
+     - 350.0
+     - 490.2
+     - 497.8
+   * - sae_pre_ps
+     - 106.5
+     - 93.9
+     - 212.5
+     - 212.5
+   * - wl_pre_ps
+     - 104.5
+     - 102.6
+     - 205.3
+     - 208.7
+   * - sa_reset_pre_ps
+     - 1,605.7
+     - 1,561.2
+     - 1,205.7
+     - 1,169.3
+   * - sa_diff_mv
+     - 1,070.8
+     - 1,066.3
+     - 601.9
+     - 597.7
+
+The two trapezoidal runs used 2,721 s of user time against 3,426 s for the two gear runs, 1.26 times less, because gear takes about 30% more time points. Most edges stay within 10 ps, but SAE fall to PRE_N fall at ff moves 12.6 ps closer (93.9 ps against the 50 ps rule), and the sense-amplifier reset margin moves 36 to 45 ps, both more than the 20 ps seen in the ten-cycle timing. The readback at tt with the trapezoidal rule gave no bit error, 157.3 ps from SAE fall to PRE_N fall and 457.2 mV at SAE, in 1,345 s.
+
+.. list-table:: Short benches with the trapezoidal rule
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Trapezoidal rule
+     - Gear
+   * - penalty
+     - tt, ss, ff, sf, fs
+     - 116.8, 184.3, 80.4, 153.0, 111.0 ps
+     - 117.0, 184.5, 80.9, 153.2, 111.1 ps (CI run of f4f19ad)
+   * - model_read
+     - tt, ss, ff, sf, fs
+     - 423, 226, 762, 275, 538 mV
+     - the same (CI run of f4f19ad)
+   * - access
+     - ss
+     - 3.317 ns, CLK fall to SAE 0.660 ns
+     - 3.31 ns, 0.668 ns (CI run of f4f19ad)
+   * - access
+     - fs
+     - 2.723 ns
+     - not run
+   * - energy
+     - tt
+     - 2.505 pJ in 152 s
+     - 2.476 pJ in 177 s, and 2.472 pJ at reltol 1e-4 in 352 s
+   * - leakage
+     - tt at 27 C, ff at 125 C
+     - 0.047 uA, 7.96 uA
+     - 0.048 uA, 7.96 uA (CI run of f4f19ad)
+   * - offset, 5 samples
+     - tt
+     - 13.2 mV and 11.6 mV sigma
+     - not run with 5 samples
+   * - strike, 100 fC
+     - fs
+     - 0 upsets in 296 strikes, delay at most 30.7 ps, in 344 s
+     - 0 upsets (CI run of f4f19ad)
+
+The trapezoidal rule puts the read energy 1.3% above the gear run at reltol 1e-4, while the gear run at default tolerances lies 0.2% from it. The difference sits in the read paths (1,411.5 fJ against 1,378.3 fJ).
+
