@@ -104,7 +104,7 @@ signoff starts the rows in the order of the configuration, so the readback runs 
 Integration method
 ------------------
 
-The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the tree of commit b833b14, whose circuits differ only in the supply pins of ctlbuf and colmux, all tied to VDD.
+The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the trees of commits 31b049f to b833b14, whose circuits differ from it only in the supply pins of ctlbuf and colmux, all tied to VDD.
 
 No run stopped. The readback at ff_1p32V_m40C and fs_1p32V_125C was run with both methods, two corners at once for each method, and the whole pattern of 168 cycles was read back without a bit error:
 
@@ -162,7 +162,7 @@ No run stopped. The readback at ff_1p32V_m40C and fs_1p32V_125C was run with bot
      - 601.9
      - 597.7
 
-The two trapezoidal runs used 2,721 s of user time against 3,426 s for the two gear runs, 1.26 times less, because gear takes about 30% more time points. Most edges stay within 10 ps, but SAE fall to PRE_N fall at ff moves 12.6 ps closer (93.9 ps against the 50 ps rule), and the sense-amplifier reset margin moves 36 to 45 ps, both more than the 20 ps seen in the ten-cycle timing. The readback at tt with the trapezoidal rule gave no bit error, 157.3 ps from SAE fall to PRE_N fall and 457.2 mV at SAE, in 1,345 s.
+The two trapezoidal runs used 2,721 s of user time against 3,426 s for the two gear runs, 1.26 times less, because gear takes about 30% more time points. Most edges stay within 10 ps, but SAE fall to PRE_N fall at ff moves 12.6 ps closer (93.9 ps against the 50 ps rule), and the sense-amplifier reset margin moves 36 to 45 ps, both more than the 20 ps seen in the ten-cycle timing. The readback at the other three corners with the trapezoidal rule gave no bit error either, tt alone in 1,345 s and ss and sf together in 1,263 s and 1,332 s. Over the five corners its least edge margin is 93.9 ps (SAE fall to PRE_N fall at ff) and its least data-line differential 154.1 mV (ss), where the CI run of f4f19ad with gear gave 104 ps (WL fall to PRE_N fall at ff) and 156 mV (ss).
 
 .. list-table:: Short benches with the trapezoidal rule
    :header-rows: 1
@@ -203,6 +203,22 @@ The two trapezoidal runs used 2,721 s of user time against 3,426 s for the two g
      - fs
      - 0 upsets in 296 strikes, delay at most 30.7 ps, in 344 s
      - 0 upsets (CI run of f4f19ad)
+   * - strike, 100 fC
+     - ss
+     - 0 upsets in 296 strikes, delay at most 547.2 ps, hold-strike delay 51.7 ps, Q margin when due 496.4 mV, DICE commit margin 49.5 ps, in 349 s
+     - 0 upsets, 539.2 ps, 38.2 ps, 499.9 mV, 253.4 ps, in 407 s
+   * - strike_sweep, atb and btb at -40 C
+     - ss
+     - 0 upsets in 164 strikes, delay at most 508.1 ps
+     - 0 upsets in 164 strikes (CI run of f4f19ad)
+   * - model, access error
+     - ff, ss
+     - 1.87% and 3.02% (transistors 2.531 ns and 3.317 ns)
+     - 1.32% and 2.72% (CI run of f4f19ad)
 
-The trapezoidal rule puts the read energy 1.3% above the gear run at reltol 1e-4, while the gear run at default tolerances lies 0.2% from it. The difference sits in the read paths (1,411.5 fJ against 1,378.3 fJ).
+The strike bench ran with the new supply pins from a scratch copy of bench/strike.sp. The trapezoidal rule puts the read energy 1.3% above the gear run at reltol 1e-4, while the gear run at default tolerances lies 0.2% from it. The difference sits in the read paths (1,411.5 fJ against 1,378.3 fJ).
+
+The time points of the same four runs, counted from the waveform file that the readback writes at every accepted point, bunch at the two clock edges. With gear at ff, 31 of the 90 points a cycle fall in the 0.8 ns after the CLK rise and 38 in the 0.8 ns after the CLK fall (SAE and the precharge). The quietest part of the cycle, 2.8 ns to 3.6 ns after the rise, takes 2 points every 0.4 ns, the rate that the 200 ps print step sets as the largest step. The trapezoidal rule takes fewer points at both edges (20 and 28 at ff) and as many in the quiet part. The time is therefore spent at the edges, where the step follows the switching devices. No lever on the clock drive, the saved vectors or the blocks that do not switch was measured.
+
+With the trapezoidal rule every bench run here completed at the corners given, with the verdicts of gear. It was not run on the model bench at tt, the strike bench at tt, ff and sf, the strike bench at 200 fC, and offset with 50 samples, so it is not shown to hold everywhere, and signoff/vouchram.toml keeps gear. It saves about a fifth of the readback's time (1,393 s against 1,812 s at ff, the longest run), so at the ratio of the ff runs the slowest readback of the CI run of f4f19ad (37.0 minutes) would take about 28 minutes, but it moves figures that gear holds still. The DICE commit margin after a struck sense-amplifier output at ss falls from 253.4 ps to 49.5 ps, the hold-strike delay at ss grows by 13.5 ps, SAE fall to PRE_N fall at ff comes 12.6 ps closer, and the read energy rises 1.3% above a run at tighter tolerance. A change of method would first need the commit margin at ss explained, by a run at reltol 1e-4 of that strike.
 
