@@ -104,7 +104,7 @@ signoff starts the rows in the order of the configuration, so the readback runs 
 Integration method
 ------------------
 
-The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the trees of commits 31b049f to b833b14, whose circuits differ from it only in the supply pins of ctlbuf and colmux, all tied to VDD.
+The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the trees of commit 31b049f and its successors on this branch, whose circuits differ from it only in the supply pins of ctlbuf and colmux, all tied to VDD.
 
 No run stopped. The readback at ff_1p32V_m40C and fs_1p32V_125C was run with both methods, two corners at once for each method, and the whole pattern of 168 cycles was read back without a bit error:
 
