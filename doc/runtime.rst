@@ -47,7 +47,7 @@ Measured times
 
 Two runs of ``.ci/run`` in fresh clones on eight cores took 33.4 and 35.8 minutes. Their runs added up to about 206 and 230 core-minutes, taken from the times of each run's files, which is over the 200 core-minutes allowed. The five readback runs shared the eight cores with the other benches and took 28 to 36 minutes each. That is longer than the 19 minutes that the rate of a run on its own gives, and over the 25 minutes budgeted for one run. The pattern is not shortened. Gear integration, which the fs corner needs, is slower than the trapezoidal rule that the ten-cycle timing used.
 
-The elapsed time of each configuration is printed by ``make test``.
+The elapsed time of each configuration is printed by ``make test``. ``.ci/run`` ends with the elapsed time of the whole run and the CPU time (user and system) of every program it ran, in core-minutes, taken from the shell's times of its finished children.
 
 Run with the drawn read path
 ----------------------------
@@ -102,3 +102,125 @@ signoff starts the rows in the order of the configuration, so the readback runs 
      - under 1 minute
    * - planted faults
      - 42 s
+
+Integration method
+------------------
+
+The configuration integrates with gear (``klu method=gear``), because the trapezoidal rule once stopped the readback at fs before the array was preset (doc/failures.rst). The trapezoidal rule was tried again with ngspice's default tolerances, in a scratch copy of signoff/vouchram.toml that differs only in its [spice] options (``klu method=trap``). Every run below is a ``signoff sim`` run with one thread, on eight cores shared with five to seven other ngspice runs, with the read path extracted from its layout and the rest as schematic. The trapezoidal runs of the readback at ff and fs were made on the tree of commit 99a06f6, every other run on the trees of commit 31b049f and its successors on this branch, whose circuits differ from it only in the supply pins of ctlbuf and colmux, all tied to VDD.
+
+No run stopped. The readback at ff_1p32V_m40C and fs_1p32V_125C was run with both methods, two corners at once for each method, and the whole pattern of 168 cycles was read back without a bit error:
+
+.. list-table:: Readback with gear and with the trapezoidal rule
+   :header-rows: 1
+
+   * - Figure
+     - ff, gear
+     - ff, trap
+     - fs, gear
+     - fs, trap
+   * - run time
+     - 1,812 s
+     - 1,393 s
+     - 1,696 s
+     - 1,357 s
+   * - accepted time points (a cycle)
+     - 15,390 (90)
+     - 11,828 (70)
+     - 14,991 (88)
+     - 11,009 (65)
+   * - bit_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - q_margin_mv
+     - 660.0
+     - 660.0
+     - 660.0
+     - 659.9
+   * - pre_wl_ps
+     - 349.0
+     - 350.0
+     - 490.2
+     - 497.8
+   * - sae_pre_ps
+     - 106.5
+     - 93.9
+     - 212.5
+     - 212.5
+   * - wl_pre_ps
+     - 104.5
+     - 102.6
+     - 205.3
+     - 208.7
+   * - sa_reset_pre_ps
+     - 1,605.7
+     - 1,561.2
+     - 1,205.7
+     - 1,169.3
+   * - sa_diff_mv
+     - 1,070.8
+     - 1,066.3
+     - 601.9
+     - 597.7
+
+The two trapezoidal runs used 2,721 s of user time against 3,426 s for the two gear runs, 1.26 times less, because gear takes about 30% more time points. Most edges stay within 10 ps, but SAE fall to PRE_N fall at ff moves 12.6 ps closer (93.9 ps against the 50 ps rule), and the sense-amplifier reset margin moves 36 to 45 ps, both more than the 20 ps seen in the ten-cycle timing. The readback at the other three corners with the trapezoidal rule gave no bit error either, tt alone in 1,345 s and ss and sf together in 1,263 s and 1,332 s. Over the five corners its least edge margin is 93.9 ps (SAE fall to PRE_N fall at ff) and its least data-line differential 154.1 mV (ss), where the CI run of f4f19ad with gear gave 104 ps (WL fall to PRE_N fall at ff) and 156 mV (ss).
+
+.. list-table:: Short benches with the trapezoidal rule
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Trapezoidal rule
+     - Gear
+   * - penalty
+     - tt, ss, ff, sf, fs
+     - 116.8, 184.3, 80.4, 153.0, 111.0 ps
+     - 117.0, 184.5, 80.9, 153.2, 111.1 ps (CI run of f4f19ad)
+   * - model_read
+     - tt, ss, ff, sf, fs
+     - 423, 226, 762, 275, 538 mV
+     - the same (CI run of f4f19ad)
+   * - access
+     - ss
+     - 3.317 ns, CLK fall to SAE 0.660 ns
+     - 3.31 ns, 0.668 ns (CI run of f4f19ad)
+   * - access
+     - fs
+     - 2.723 ns
+     - not run
+   * - energy
+     - tt
+     - 2.505 pJ in 152 s
+     - 2.476 pJ in 177 s, and 2.472 pJ at reltol 1e-4 in 352 s
+   * - leakage
+     - tt at 27 C, ff at 125 C
+     - 0.047 uA, 7.96 uA
+     - 0.048 uA, 7.96 uA (CI run of f4f19ad)
+   * - offset, 5 samples
+     - tt
+     - 13.2 mV and 11.6 mV sigma
+     - not run with 5 samples
+   * - strike, 100 fC
+     - fs
+     - 0 upsets in 296 strikes, delay at most 30.7 ps, in 344 s
+     - 0 upsets (CI run of f4f19ad)
+   * - strike, 100 fC
+     - ss
+     - 0 upsets in 296 strikes, delay at most 547.2 ps, hold-strike delay 51.7 ps, Q margin when due 496.4 mV, DICE commit margin 49.5 ps, in 349 s
+     - 0 upsets, 539.2 ps, 38.2 ps, 499.9 mV, 253.4 ps, in 407 s
+   * - strike_sweep, atb and btb at -40 C
+     - ss
+     - 0 upsets in 164 strikes, delay at most 508.1 ps
+     - 0 upsets in 164 strikes (CI run of f4f19ad)
+   * - model, access error
+     - ff, ss
+     - 1.87% and 3.02% (transistors 2.531 ns and 3.317 ns)
+     - 1.32% and 2.72% (CI run of f4f19ad)
+
+The strike bench ran with the new supply pins from a scratch copy of bench/strike.sp. The trapezoidal rule puts the read energy 1.3% above the gear run at reltol 1e-4, while the gear run at default tolerances lies 0.2% from it. The difference sits in the read paths (1,411.5 fJ against 1,378.3 fJ).
+
+The time points of the same four runs, counted from the waveform file that the readback writes at every accepted point, bunch at the two clock edges. With gear at ff, 31 of the 90 points a cycle fall in the 0.8 ns after the CLK rise and 38 in the 0.8 ns after the CLK fall (SAE and the precharge). The quietest part of the cycle, 2.8 ns to 3.6 ns after the rise, takes 2 points every 0.4 ns, the rate that the 200 ps print step sets as the largest step. The trapezoidal rule takes fewer points at both edges (20 and 28 at ff) and as many in the quiet part. The time is therefore spent at the edges, where the step follows the switching devices. No lever on the clock drive, the saved vectors or the blocks that do not switch was measured.
+
+With the trapezoidal rule every bench run here completed at the corners given, with the verdicts of gear. It was not run on the model bench at tt, the strike bench at tt, ff and sf, the strike bench at 200 fC, and offset with 50 samples, so it is not shown to hold everywhere, and signoff/vouchram.toml keeps gear. It saves about a fifth of the readback's time (1,393 s against 1,812 s at ff, the longest run), so at the ratio of the ff runs the slowest readback of the CI run of f4f19ad (37.0 minutes) would take about 28 minutes, but it moves figures that gear holds still. The DICE commit margin after a struck sense-amplifier output at ss falls from 253.4 ps to 49.5 ps, the hold-strike delay at ss grows by 13.5 ps, SAE fall to PRE_N fall at ff comes 12.6 ps closer, and the read energy rises 1.3% above a run at tighter tolerance. The same strike run with gear at reltol 1e-4 (779 s) gave 0 upsets, 539.1 ps, a hold-strike delay of 37.0 ps, 507.0 mV and a commit margin of 150.3 ps. The commit margin therefore moves with the tolerance under either method, and the trapezoidal rule moves it and the hold-strike delay furthest. A change of method would first need that figure made robust in the strike bench.
+
