@@ -31,7 +31,7 @@ xcwl0 wl0 vss cparasitic c=10f
 xcwl1 wl1 vss cparasitic c=10f
 
 * control line drivers, with the other three bits as wire load
-xctl pre_n_i vss cs_i0 vss vss vss vss sae_i vdd vss vss vss vss pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vss ctlbuf
+xctl pre_n_i vss cs_i0 vss vss vss vss sae_i vdd vss vss vss vss pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vdd vdd vdd vdd vdd vdd vss ctlbuf
 xcpre pre_n vss cparasitic c=60f
 xccs0 cs0 vss cparasitic c=50f
 xcsae sae vss cparasitic c=60f
@@ -58,7 +58,7 @@ xpre0 bl blb pre_n vdd precharge
 xpre1 bl1 blb1 pre_n vdd precharge
 xpre2 bl2 blb2 pre_n vdd precharge
 xpre3 bl3 blb3 pre_n vdd precharge
-xmux bl bl1 bl2 bl3 blb blb1 blb2 blb3 cs0 vss vss vss pre_n dl dlb vdd vss colmux
+xmux bl bl1 bl2 bl3 blb blb1 blb2 blb3 cs0 vss vss vss pre_n dl dlb vdd vdd vss colmux
 xcbl bl vss cparasitic c=10f
 xcblb blb vss cparasitic c=10f
 xcdl dl vss cparasitic c=5f
