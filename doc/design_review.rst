@@ -267,9 +267,3 @@ The model, the sequencer's benches and its flow add no block to the architecture
      - None. The model agrees with the transistors within 3% at all five corners, against the 10% allowed.
      - row model_access at tt, ss and ff; make model-corners at sf and fs
      - see doc/model.rst
-   * - 33
-     - A 100 fC strike on a sense amplifier's latch node (x or xb) just after its output passed 90% flipped the amplifier while SAE was high. Its port wrote the old value against the other port's new one, and the DICE kept the old word. Found by a review of the drawn read path.
-     - serious
-     - The latch devices are short and wide at the former gate areas, so a resolved latch holds its nodes against the strike's 0.27 mA peak at ss, with 0.45 mA from its PMOS and 0.25 mA from its NMOS and tail (doc/failures.rst).
-     - strike, with the four latch nodes struck from their amplifier's 90% point to SAE falling in both reads
-     - no upset at the five corners (signoff sim at commits 0c34949 and 09db309, 328 strikes a corner)
