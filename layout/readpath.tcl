@@ -42,11 +42,11 @@ array set size {
     c2.xna     {3.4  0.13 2}
     c2.xnb     {3.4  0.13 2}
     kq.xpe     {1.0  0.13 1}
-    kq.xpa     {1.0  0.13 1}
-    kq.xpb     {1.0  0.13 1}
+    kq.xpa     {0.4  0.13 1}
+    kq.xpb     {0.4  0.13 1}
     kq.xne     {0.5  0.13 1}
-    kq.xna     {0.5  0.13 1}
-    kq.xnb     {0.5  0.13 1}
+    kq.xna     {0.2  0.13 1}
+    kq.xnb     {0.2  0.13 1}
     clamp      {0.15 0.13 1}
 }
 

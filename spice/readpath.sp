@@ -33,5 +33,5 @@ xc2 c1a c1b oe oebq q vdd vss celem wn=3.4u wp=5.0u wen=10.0u wep=15.0u ngn=2 ng
 
 * q keeper from the dice, gated by OE so that Q stays undriven in reset
 * A strike on C1a or C1b during Q's transition leaves C2 off with Q near VDD/2. The keeper is a C-element of N1 and N3, which flip ahead of the midpoint of Q's edge, so it finishes the edge, and a strike on one of them only turns it off.
-xkq n1 n3 oe oebq q vdd vss celem wn=0.5u wp=1.0u wen=0.5u wep=1.0u    ; about 35 uA at ss, a sixth of c2
+xkq n1 n3 oe oebq q vdd vss celem wn=0.2u wp=0.4u wen=0.5u wep=1.0u    ; about 17 uA at ss, a twelfth of c2, which still finishes a stopped edge and loads n1, n3 and q least
 .ends
