@@ -7,8 +7,8 @@ array set size {
     sa.xp0     {3.85 0.13 2}
     sa.xp1     {3.85 0.13 2}
     sa.xtail   {1.5  0.13 1}
-    sa.xsaep   {0.8  0.13 1}
-    sa.xsaen   {0.6  0.13 1}
+    sa.xsaep   {0.5  0.13 1}
+    sa.xsaen   {0.4  0.13 1}
     sa.xhead   {5.0  0.13 2}
     sa.xop0    {2.5  0.13 1}
     sa.xon0    {1.5  0.13 1}

@@ -13,8 +13,8 @@ xp1 xb x vdd vdd sg13_lv_pmos w=3.85u l=0.13u ng=2
 xtail tail sae vss vss sg13_lv_nmos w=1.5u l=0.13u    ; not widened with the pair, so the SAE load stays
 
 * sae inverter for the output gates
-xsaep saeb sae vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xsaen saeb sae vss vss sg13_lv_nmos w=0.6u l=0.13u    ; fast fall opens the output header
+xsaep saeb sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; narrow, since it switches in every read and its timing moves both paths alike
+xsaen saeb sae vss vss sg13_lv_nmos w=0.4u l=0.13u    ; opens the output header in time, where 0.25 um added 7 ps to the penalty at ss
 
 * outputs, nor of the latch node and saeb
 * The outputs stay low unless SAE is high, because the latch follows DL and DLB through the isolation devices in a write.
