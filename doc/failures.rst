@@ -101,7 +101,7 @@ The first strike bench printed empty strike times and failed to index its list o
 Read energy over its limit
 --------------------------
 
-The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts, all from the energy bench at tt_1p20V_27C on the schematic:
+The read-energy row has missed its 1.2 pJ limit at tt in four recorded attempts, all from the energy bench at tt_1p20V_27C, the first three on the schematic and the fourth with the read paths extracted:
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +122,86 @@ The read-energy row has missed its 1.2 pJ limit at tt in three recorded attempts
      - 2.08 pJ
      - 1.08 pJ
      - 1.00 pJ
+   * - compact read-path layout, Q keeper and SAE inverters trimmed (commit 759decc, extracted)
+     - 2.32 pJ
+     - 1.25 pJ
+     - 1.07 pJ
 
-Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. With the read paths extracted, the CI run of commit 9642393 gave 2.47 pJ, of which the read paths drew 1.38 pJ, since their wiring and the Q keeper add to every switched node. The CI run of commit 3d33e00, with the wider port inverters, gave 2.48 pJ extracted (read paths 1.39 pJ). It stays in signoff/pending with its best figure, 2.08 pJ on the schematic and 2.47 pJ extracted.
+Each read path takes about 270 fJ for a read that raises Q: about 100 fJ in its two sense amplifiers, 120 fJ in the DICE nodes and ports, which carry the stage-1 gates, and 60 fJ in C2 with its 20 fF load (penalty bench at tt with one supply for each part). The data-line precharge takes another 300 fJ, most of it refilling the latch nodes of the eight sense amplifiers, whose gate area is set by the offset row. A read path with C1 and C2 about half as wide and weaker sense-amplifier outputs took 237 fJ against 350 fJ on the penalty bench at tt, but gave a penalty of 230 ps at ss on the schematic, over the 200 ps limit before extraction. Within the penalty, strike and offset rows, the four read paths need about 0.95 pJ and the rest of the macro at least about 0.5 pJ, so the row is out of reach of this architecture. With the read paths extracted, the CI run of commit 9642393 gave 2.47 pJ, of which the read paths drew 1.38 pJ, since their wiring and the Q keeper add to every switched node. The CI run of commit 3d33e00, with the wider port inverters, gave 2.48 pJ extracted (read paths 1.39 pJ).
+
+The fourth attempt started from the compact layout of commit 2a6f8c2, which gave 2.363 pJ (energy bench at tt, extracted read paths, trapezoidal integration). Each size change was screened on the penalty bench at ss_1p08V_125C and the energy bench at tt, and only the kept ones were run on the strike bench. Two were kept. The data devices of the Q keeper went from 1.0 um and 0.5 um to 0.4 um and 0.2 um (commit 6f98fe4, 2.3525 pJ, penalty 145.8 ps at ss), and the SAE inverter of each sense amplifier from 0.8 um and 0.6 um to 0.5 um and 0.4 um (commit 759decc, 2.321 pJ, penalty 147.9 ps at ss and 158.2 ps at ss_1p08V_125C_bcs). Both gave no upset on the strike bench at 100 fC at ss_1p08V_125C and sf_1p08V_m40C. Three screens were dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change screened
+     - read_pj at tt
+     - Penalty at ss
+   * - C2 data devices 4.0 um and 2.8 um, from 5.0 um and 3.4 um
+     - not run
+     - 156.7 ps, C2 12 ps later on the rising Q
+   * - DICE port pull-downs 2.2 um, from 3.0 um
+     - 2.355 pJ, 8.5 fJ saved
+     - 153.6 ps, set by the falling Q
+   * - SAE inverter 0.3 um and 0.25 um, on top of commit 759decc
+     - 2.306 pJ, 15 fJ saved
+     - 155.1 ps, the DICE node 8 ps further behind
+
+The parts of the read at commit 759decc come from the energy bench at tt on its tree. The least values come from the same bench on the screened trees, which were not committed, and the wiring from the extraction of signoff run signoff/readpath.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Energy (fJ)
+     - Set by
+     - Least value in these runs
+   * - readpath_fj
+     - 1,251.2
+     - the Q loads (four of 20 fF), the penalty (DICE ports, C1 and C2), the strike row (sense-amplifier outputs), the offset row (latch pairs) and 185 fF of wiring a bit
+     - 1,239.7 fJ, at 155.1 ps of penalty
+   * - dlpre_fj
+     - 319.6
+     - the offset row, since it refills the latch nodes of the eight sense amplifiers
+     - 319.6 fJ, within 4 fJ in every run
+   * - sae_fj
+     - 201.3
+     - the offset row (tail and isolation gates) and the penalty (SAE inverters)
+     - 194.5 fJ, at 155.1 ps of penalty
+   * - rowdec_fj
+     - 178.0
+     - nothing in particular, not changed in this attempt
+     - 177.6 fJ
+   * - pre_n_fj
+     - 110.9
+     - nothing in particular, not changed in this attempt
+     - 110.8 fJ
+   * - array_fj
+     - 88.7
+     - nothing in particular, not changed in this attempt
+     - 88.7 fJ
+   * - cs_fj
+     - 84.2
+     - nothing in particular, not changed in this attempt
+     - 84.1 fJ
+   * - wlen_fj
+     - 54.2
+     - nothing in particular, not changed in this attempt
+     - 53.8 fJ
+   * - colsel_fj
+     - 26.7
+     - nothing in particular, not changed in this attempt
+     - 26.4 fJ
+   * - oe_fj
+     - 6.1
+     - nothing in particular, since OE is still while reading
+     - 6.0 fJ
+   * - we_fj, wd_fj, wdrv_fj
+     - under 0.1
+     - nothing, no write in the cycle
+     - under 0.1 fJ
+
+Little is left to trim within the rows. Screens that narrow a device on the path from SAE to Q save 8 to 15 fJ each and spend 5 to 8 ps of the 12 ps left under the 160 ps budget at ss, so the read paths stay near 1.25 pJ and the macro near 2.3 pJ, above the 1.7 pJ aimed at. Most of the gap lies in the read paths' wiring and their sense amplifiers, and in the data-line precharge that the offset row sets. The output pull-up of the sense amplifier was left alone. A DC operating point run by hand on the ss model cards at 125 C gives 0.19 mA through the 5 um header and the 2.5 um pull-up in series with the output at 0 V, which is already below the 0.27 mA peak of a 100 fC strike, so only the strike bench holds that device pair. The row stays in signoff/pending with its best figures, 2.08 pJ on the schematic and 2.32 pJ extracted.
 
 Crossing count that was never exactly one
 -----------------------------------------
