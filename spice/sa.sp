@@ -18,7 +18,7 @@ xsaen saeb sae vss vss sg13_lv_nmos w=0.4u l=0.13u    ; opens the output header 
 
 * outputs, nor of the latch node and saeb
 * The outputs stay low unless SAE is high, because the latch follows DL and DLB through the isolation devices in a write.
-xhead os saeb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2    ; shared by both outputs, so a high output restores more than the 0.27 mA peak of a 100 fC strike at ss
+xhead os saeb vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2    ; shared by both outputs, about 0.19 mA into a struck high output at ss, so such a strike delays the write and W covers it
 xop0 out xb os vdd sg13_lv_pmos w=2.5u l=0.13u
 xon0 out xb vss vss sg13_lv_nmos w=1.5u l=0.13u       ; holds a low output against the same peak
 xon0s out saeb vss vss sg13_lv_nmos w=0.5u l=0.13u
