@@ -267,3 +267,67 @@ The model, the sequencer's benches and its flow add no block to the architecture
      - None. The model agrees with the transistors within 3% at all five corners, against the 10% allowed.
      - row model_access at tt, ss and ff; make model-corners at sf and fs
      - see doc/model.rst
+
+Cases of the review of the drawn read path
+------------------------------------------
+
+The built macro at commit 508b4bb was reviewed by running cases outside the project and by reading its netlists, layout script, benches and documents. Cases R1 to R4 are mended or recorded here. Cases R5 to R8 are open and belong to the next work on the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Result
+   * - R1
+     - A 100 fC strike on a sense amplifier's latch node (x or xb) up to 150 ps after its output passed 90% flipped the amplifier while SAE was high. Its port wrote the old value against the other port's new one, and the DICE kept the old word (3 of 152 strikes at tt, 9 of 252 at ss, 5 of 150 at sf).
+     - serious
+     - The latch devices are short and wide at the former gate areas (NMOS 3.9/0.13 um, PMOS 3.85/0.13 um, two fingers), so a resolved latch holds its nodes against the strike's 0.27 mA peak at ss with 0.45 mA from its PMOS and 0.25 mA from its NMOS and tail. The offset stays, since the gate areas do (doc/failures.rst).
+     - strike, with the four latch nodes struck at their amplifier's 90% point, 75 ps and 150 ps after it and 300 ps before SAE falls, in both reads; the bench prints dice_settle_ps and latch_strike_settle_ps
+     - before the fix, 2 upsets in 328 strikes at ss (signoff sim at 99a06f6); after it, see the README's table for the CI run. A latch-node strike leaves the DICE back on its word at least 1.27 ns before the next rising edge (ss). A DICE-node hold strike can leave a node off its word at that edge (dice_settle_ps positive at every corner) while Q stays right, which stays open.
+   * - R2
+     - The read path was drawn as one row about five times longer than high, with 216 fF of wiring, pairs 23 um apart, and a script that had grown a placer and a track router.
+     - serious
+     - Three rows of two mirrored halves around C1a, C2 and C1b, 35.0 x 33.7 um, every device at a written place and every track at a written index, with the switching nodes on shared middle stripes. The wiring fell only to about 185 fF, because about 68 fF of it lies inside the generated devices, and the script is 652 lines, about 210 of them tables, against the 250 lines aimed at.
+     - signoff/readpath.toml (DRC, LVS, penalty at tt, ss and ff); spacing; penalty at every corner; make wiring
+     - SIGNOFF PASS; see the README's table for the penalty and the least pair spacing
+   * - R3
+     - Read energy at tt stays over its limit. Split by supply, no point found within the penalty and strike rows went below about 1.7 pJ.
+     - serious
+     - Marked out of reach in the locked limits with three attempts. A fourth attempt (compact layout, a smaller Q keeper and SAE inverter) and a part-by-part floor are in doc/failures.rst. Ending the word line before the clock, which would cut the data-line and bit-line swing, was not tried, because it moves ctlbuf's timing, the model and the edge order of the readback at every corner.
+     - energy, printing its split by part from one supply a part, the parts adding up to read_pj
+     - 2.32 pJ at tt (signoff sim at 759decc), listed in signoff/pending
+   * - R4
+     - CI took about 260 core-minutes and 38.9 minutes, and on a loaded machine the readback passed its own time limit.
+     - serious
+     - The macro's benches integrate with the trapezoidal rule, which takes about a fifth fewer time points than gear at the same tolerances (doc/runtime.rst). .ci/run prints its CPU total.
+     - .ci/run's last line and doc/runtime.rst
+     - see doc/runtime.rst and signoff/pending
+   * - R5
+     - In the first read after reset, Q crosses VDD/2 several times near mid-rail before it settles, and at ff, 1.08 V, 125 C the fixture leaves C1a and C1b opposite to the DICE preset (case 29).
+     - minor
+     - Not mended yet. OE must rise only after both ports have written the word, and benches must preset C1 and its keepers with the DICE.
+     - readback counting more than one crossing in a read as an error (not built yet)
+     - open
+   * - R6
+     - No bench measures the bit cell's read or write margin, with or without mismatch.
+     - serious for a memory
+     - Not built yet: a cell bench with the project's own rows under mismatch.
+     - cell (not built yet)
+     - open
+   * - R7
+     - The transistor benches simulate the Yosys netlist of ctrl, not the flow's final netlist with its clock tree.
+     - minor
+     - Not mended yet.
+     - access and readback with the flow's netlist (not built yet)
+     - open
+   * - R8
+     - The README, the datasheet and the review table carry their own copies of the results.
+     - minor
+     - Not mended yet: one generated results table from a named run.
+     - a make target with its generator (not built yet)
+     - open

@@ -201,7 +201,7 @@ The parts of the read at commit 759decc come from the energy bench at tt on its 
      - nothing, no write in the cycle
      - under 0.1 fJ
 
-Little is left to trim within the rows. Screens that narrow a device on the path from SAE to Q save 8 to 15 fJ each and spend 5 to 8 ps of the 12 ps left under the 160 ps budget at ss, so the read paths stay near 1.25 pJ and the macro near 2.3 pJ, above the 1.7 pJ aimed at. Most of the gap lies in the read paths' wiring and their sense amplifiers, and in the data-line precharge that the offset row sets. The output pull-up of the sense amplifier was left alone. A DC operating point run by hand on the ss model cards at 125 C gives 0.19 mA through the 5 um header and the 2.5 um pull-up in series with the output at 0 V, which is already below the 0.27 mA peak of a 100 fC strike, so only the strike bench holds that device pair. The row stays in signoff/pending with its best figures, 2.08 pJ on the schematic and 2.32 pJ extracted.
+Little is left to trim within the rows. Screens that narrow a device on the path from SAE to Q save 8 to 15 fJ each and spend 5 to 8 ps of the 12 ps left under the 160 ps budget at ss, so the read paths stay near 1.25 pJ and the macro near 2.3 pJ, above the 1.7 pJ aimed at. Most of the gap lies in the read paths' wiring and their sense amplifiers, and in the data-line precharge that the offset row sets. The output pull-up of the sense amplifier was left alone. A DC operating point of the two devices alone, on the ss model cards at 125 C, gives 0.19 mA through the 5 um header and the 2.5 um pull-up in series with the output at 0 V, which is already below the 0.27 mA peak of a 100 fC strike, so only the strike bench holds that device pair. The periphery was not changed in this attempt. Its largest lever not taken is a word line that ends before the clock: at tt the bit lines fall to about 0.02 V and the data lines follow, so part of dlpre_fj and array_fj pays for a swing far beyond what the sense amplifiers need. It moves ctlbuf's timing, the model and the readback's edge order at every corner, so it was left for a later attempt. The row stays in signoff/pending with its best figures, 2.08 pJ on the schematic and 2.32 pJ extracted.
 
 Crossing count that was never exactly one
 -----------------------------------------
