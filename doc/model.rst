@@ -52,7 +52,7 @@ Model bench
 
 The command bench ``model`` (scripts/model.tcl) runs at its corner. It simulates the two block benches through the corner's header and netlist, writes vouchram_params.svh, runs the model in Icarus on the patterns of the access and energy benches (bench/model_tb.sv), simulates the transistor access bench, and prints model_access_ns, transistor_access_ns and access_error_pct. At typical, where the read energy is specified, it also simulates the energy bench and prints model_read_pj, transistor_read_pj and energy_error_pct. Elsewhere it prints the model's read energy alone, to keep CI within its time. Nothing is shared with the other benches of the run.
 
-``make model-corners`` runs the bench at the five corners and copies the parameter files to model/params/, where ``make march``, ``make seq-bench`` and ``make strike-sweep`` read them. The figures below come from that run on the working tree of commit 0d16665 (the model compiled at tt, ss and ff did not yet hold the strike rules, which leave an unstruck read unchanged). The read path is extracted, the rest schematic.
+``make model-corners`` runs the bench at the five corners and copies the parameter files to model/params/, where ``make march``, ``make seq-bench`` and ``make strike-sweep`` read them. The figures below come from that run (JOBS=2) on the tree of commit 9f4edbd, with the compact read path extracted from its layout and the rest schematic, and the trapezoidal rule.
 
 .. list-table:: Model against the transistors (make model-corners)
    :header-rows: 1
@@ -65,42 +65,42 @@ The command bench ``model`` (scripts/model.tcl) runs at its corner. It simulates
      - Transistor read energy (pJ)
      - Error
    * - tt_1p20V_27C
-     - 2.746
-     - 2.800
-     - 1.92%
-     - 2.34
-     - 2.48
-     - 5.64%
+     - 2.713
+     - 2.781
+     - 2.43%
+     - 2.17
+     - 2.32
+     - 6.34%
    * - ss_1p08V_125C
-     - 3.220
-     - 3.310
-     - 2.72%
-     - 1.82
-     - 1.97
-     - 7.39%
+     - 3.158
+     - 3.251
+     - 2.87%
+     - 1.71
+     - not simulated
+     - 
    * - ff_1p32V_m40C
-     - 2.487
-     - 2.520
-     - 1.32%
-     - 2.87
-     - 3.06
-     - 6.22%
+     - 2.472
+     - 2.508
+     - 1.42%
+     - 2.65
+     - not simulated
+     - 
    * - sf_1p08V_m40C
-     - 2.943
-     - 3.027
-     - 2.78%
-     - 1.87
+     - 2.912
+     - 2.991
+     - 2.64%
+     - 1.75
      - not simulated
-     -
+     - 
    * - fs_1p32V_125C
-     - 2.671
-     - 2.704
-     - 1.20%
-     - 2.84
+     - 2.641
+     - 2.669
+     - 1.06%
+     - 2.64
      - not simulated
-     -
+     - 
 
-The model is early by 30 to 90 ps. Most of it is CLK to SAE, which the control bench gives as 0.380 ns at tt and 0.602 ns at ss with the estimated line loads, where the access bench, with the four read paths on the line, gives 0.419 ns and 0.668 ns (bench/readwave.sp at tt and ss, make plots). The model's read energy is 6 to 7% below the energy bench's. That difference was not broken down further.
+The model is early by 28 to 93 ps. Most of it is CLK to SAE, which the control bench gives as 0.380 ns at tt and 0.602 ns at ss with the estimated line loads, where the access bench, with the four read paths on the line, gives 0.419 ns and 0.668 ns (bench/readwave.sp at tt and ss, make plots). The model's read energy is 6 to 7% below the energy bench's. That difference was not broken down further.
 
 .. list-table:: Parameters at the five corners (ns and pJ, model/params/)
    :header-rows: 1

@@ -46,7 +46,7 @@ The Q driver's own output node is not in the sweep, as it is not in the strike r
 Results
 -------
 
-The figures below come from the model steps of ``make strike-sweep``, run by hand on the working tree of commit 0c34949 with the model parameters of model/params/. The strike delays are those of the strike bench on the extracted read path of the same commit (signoff sim, 100 fC, 20 fF on Q), which gave 0 upsets at both corners and a worst strike delay of 42.5 ps at tt and 524.7 ps at ss.
+The figures below come from ``make strike-sweep`` at commit 9f4edbd, with the model parameters that ``make model-corners`` wrote from the same tree (model/params/). The strike delays are those of the strike bench that the target runs first, on the extracted read path (signoff sim, 100 fC, 20 fF on Q), which gave 0 upsets at both corners and a worst strike delay of 40.3 ps at tt and 515.4 ps at ss.
 
 .. list-table:: Outcomes of 352 strikes a class
    :header-rows: 1
@@ -62,26 +62,26 @@ The figures below come from the model steps of ``make strike-sweep``, run by han
      - 334
      - 18
      - 0
-     - 320
-     - 32
+     - 324
+     - 28
      - 0
    * - C1 output
-     - 338
-     - 14
+     - 340
+     - 12
      - 0
-     - 328
-     - 24
+     - 330
+     - 22
      - 0
    * - C1 inner node
-     - 338
-     - 14
+     - 340
+     - 12
      - 0
-     - 328
-     - 24
+     - 330
+     - 22
      - 0
    * - C2 inner node
-     - 344
-     - 8
+     - 346
+     - 6
      - 0
      - 340
      - 12
@@ -90,32 +90,32 @@ The figures below come from the model steps of ``make strike-sweep``, run by han
      - 334
      - 18
      - 0
-     - 320
-     - 32
+     - 324
+     - 28
      - 0
    * - resolved sense-amplifier latch node
      - 334
      - 18
      - 0
-     - 322
-     - 30
+     - 324
+     - 28
      - 0
    * - data line
      - 184
      - 0
      - 168
-     - 180
+     - 182
      - 0
-     - 172
+     - 170
    * - one sense amplifier resolving
      - 342
      - 0
      - 10
-     - 335
+     - 334
      - 0
-     - 17
+     - 18
 
-No strike on a covered node upset the model, and every late Q was right 4.0 ns after its rising edge (3.22 ns plus 525 ps at ss). The two uncovered classes are missed in every strike inside their windows:
+No strike on a covered node upset the model, and every late Q was right 4.0 ns after its rising edge (3.16 ns plus 515 ps at ss). The two uncovered classes are missed in every strike inside their windows, on a 25 ps grid:
 
 .. list-table:: Uncovered window of a read
    :header-rows: 1
@@ -123,21 +123,15 @@ No strike on a covered node upset the model, and every late Q was right 4.0 ns a
    * - 
      - tt_1p20V_27C
      - ss_1p08V_125C
-   * - data line, struck strikes (25 ps grid)
-     - 300 ps to 2,375 ps after the rising edge, 2,100 ps
-     - 475 ps to 2,600 ps, 2,150 ps
-   * - data line, from the parameters
-     - 2,102 ps (0.278 ns to 2.380 ns)
-     - 2,147 ps (0.455 ns to 2.602 ns)
-   * - one sense amplifier, struck strikes
-     - 2,400 ps to 2,500 ps, 125 ps
-     - 2,625 ps to 2,825 ps, 225 ps
-   * - one sense amplifier, from the parameters
-     - 123 ps
-     - 223 ps
-   * - both, from the parameters
+   * - data line
+     - 275 ps to 2,350 ps after the rising edge, 2,100 ps
+     - 475 ps to 2,575 ps, 2,125 ps
+   * - one sense amplifier resolving
+     - 2,375 ps to 2,475 ps, 125 ps
+     - 2,600 ps to 2,800 ps, 225 ps
+   * - both
      - 2,225 ps of the 4,400 ps cycle
-     - 2,370 ps of the 4,400 ps cycle
+     - 2,350 ps of the 4,400 ps cycle
 
 The data lines float from precharge off until SAE, most of the high phase, so a strike on them is the largest exposure of a read. A word line held open longer (a longer CLK high time) lengthens it by the same amount. The plots show each strike's outcome against its time:
 
