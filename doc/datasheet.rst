@@ -3,7 +3,7 @@ vouchram datasheet
 
 vouchram is a 64-word by 4-bit single-port SRAM macro for IHP SG13G2 with a strike-hardened read path. Every analog device is an sg13_lv transistor. The macro is specified from 1.08 V to 1.32 V and from -40 C to 125 C, and reads out within 4.0 ns at slow, 1.08 V, 125 C.
 
-Each bit senses its data lines with two latch-type sense amplifiers, which write the two ports of a DICE latch directly. Two stages of OE-gated Muller C-elements drive Q, so a strike on any DICE node, C-element node or resolved sense-amplifier output leaves the next stage holding and Q keeps its value. The 256 bits are a 16 x 16 array of 6T cells with four local word lines a row, a static NAND row decoder, precharge and equalise, and a 4:1 column mux. The sequencer (ctrl) is synthesised to sg13g2_stdcell and runs on its own supply, VDDC.
+Each bit senses its data lines with two latch-type sense amplifiers, which write the two ports of a DICE latch directly. Two stages of OE-gated Muller C-elements drive Q, so a strike on any DICE node or C-element node, or on a resolved sense-amplifier output or latch node, leaves the next stage holding and Q keeps its value. The 256 bits are a 16 x 16 array of 6T cells with four local word lines a row, a static NAND row decoder, precharge and equalise, and a 4:1 column mux. The sequencer (ctrl) is synthesised to sg13g2_stdcell and runs on its own supply, VDDC.
 
 Function
 --------
@@ -105,7 +105,7 @@ The read waveforms (CLK, SAE, N0, N2, C1a and Q of bit 0) come from bench/readwa
 Specification figures
 ---------------------
 
-Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` in a fresh clone, ``signoff run signoff/vouchram.toml``). The CI run of commit 0719df0 gave the same figures. In every transistor bench of the macro the read path is the one extracted from its layout, with 190 fF of wiring, and the rest is schematic with estimated wire loads. The sequencer is simulated as its Yosys-mapped kit cells. The margin is the distance to the limit, so a negative margin is a miss.
+Every figure in this table comes from the CI run of commit 57b0fb2 (``.ci/run`` in a fresh clone, ``signoff run signoff/vouchram.toml``, trapezoidal integration). In every transistor bench of the macro the read path is the one extracted from its compact layout, with about 185 fF of wiring, and the rest is schematic with estimated wire loads. The sequencer is simulated as its Yosys-mapped kit cells. The margin is the distance to the limit, so a negative margin is a miss.
 
 .. list-table::
    :header-rows: 1
@@ -132,44 +132,44 @@ Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` 
    * - strike, upsets at 100 fC
      - 0
      - tt, ss, ff, sf, fs
-     - 0 in 296 strikes at each
+     - 0 in 328 strikes at each
      - met
      - transistors, extracted read path
    * - strike_200fc (stretch)
      - 0
      - tt, ss, ff, sf, fs
-     - 0, 1, 0, 1, 0
-     - missed at sf; the ss upset is an error of the bench (doc/failures.rst)
+     - 0, 0, 0, 4, 0
+     - missed at sf
      - transistors, extracted read path
    * - access_time
      - 4.0 ns
      - ss
-     - 3.31 ns
-     - 0.69 ns
+     - 3.25 ns
+     - 0.75 ns
      - transistors, extracted read path
    * - hardening_penalty
      - 200 ps
      - tt, ss, ff, sf, fs
-     - 117.0, 184.5, 80.9, 153.2, 111.1 ps
-     - 15.5 ps at ss
+     - 93.4, 147.9, 64.5, 127.9, 87.4 ps
+     - 52.1 ps at ss
      - transistors, extracted read path
    * - offset_sa_a, sigma
      - 15 mV
      - tt, 50 samples
-     - 11.4 mV
-     - 3.6 mV
+     - 7.9 mV
+     - 7.1 mV
      - schematic, fixed-seed mismatch
    * - offset_sa_b, sigma
      - 15 mV
      - tt, 50 samples
-     - 7.2 mV
-     - 7.8 mV
+     - 7.3 mV
+     - 7.7 mV
      - schematic, fixed-seed mismatch
    * - read_energy
      - 1.2 pJ
      - tt
-     - 2.48 pJ
-     - -1.28 pJ, missed (signoff/pending)
+     - 2.32 pJ
+     - -1.12 pJ, missed, out of reach (signoff/pending)
      - transistors, extracted read path
    * - standby_leakage
      - 0.5 uA
@@ -180,20 +180,20 @@ Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` 
    * - standby_leakage_hot (stretch)
      - 5 uA
      - ff, 1.32 V, 125 C
-     - 7.96 uA
-     - -2.96 uA, missed
+     - 7.94 uA
+     - -2.94 uA, missed
      - transistors, extracted read path
    * - pair_spacing
      - 4 um
      - layout
-     - 23.0 um
-     - 19.0 um
+     - 14.5 um
+     - 10.5 um
      - drawn read path
    * - model_access
      - 10%
      - tt, ss, ff
-     - 1.92, 2.72, 1.32%
-     - 7.3% at ss
+     - 2.43, 2.87, 1.42%
+     - 7.1% at ss
      - model against transistors
    * - sequencer_bench, failures
      - 0
@@ -234,34 +234,36 @@ Every figure in this table comes from the CI run of commit f4f19ad (``.ci/run`` 
    * - sense_margin (the project's row)
      - 150 mV
      - tt, ss, ff, sf, fs
-     - 423, 226, 762, 275, 538 mV
-     - 76 mV at ss
+     - 441, 231, 927, 275, 633 mV
+     - 81 mV at ss
      - transistors, extracted read path
 
-In the same run the readback's edge-order margins were at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data was at least 156 mV (ss). A strike at 100 fC delayed a read by at most 539 ps (ss), Q's margin when the read is due was at least 500 mV (ss), and the DICE committed at least 119 ps before SAE fell after a struck sense-amplifier output (sf). CLK fall to SAE was 0.668 ns at ss. The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The drawn read path alone (signoff/readpath.toml) ended SIGNOFF PASS: DRC 0 errors, LVS match of 104 devices and 7 ports, penalty 117.1 ps at tt, 184.5 ps at ss and 80.9 ps at ff.
+In the same run the readback's edge-order margins were at least 103 ps (WL fall to PRE_N fall at ff) against 50 ps. The data-line differential at SAE for a read after a read of opposite data was at least 121 mV (ss), under the architecture's 150 mV budget, because the data lines carry the wider latch devices of the sense amplifiers until SAE rises; it is 15 times the offset sigma. A strike at 100 fC delayed a read by at most 515 ps (ss), and Q's margin when the read is due was at least 505 mV (ss). CLK fall to SAE was 0.628 ns at ss. The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The drawn read path alone (signoff/readpath.toml) ended SIGNOFF PASS: DRC 0 errors, LVS match of 104 devices and 7 ports, penalty 93.4 ps at tt, 147.9 ps at ss and 64.5 ps at ff. At ss the rising Q has the DICE node 58 ps behind the reference latch node (penalty bench).
+
+The plot below, of the earlier long-row read path, was made by ``make plots`` at commit 3616582 and has not been made again.
 
 .. image:: penalty_access_corners.png
 
-Planted faults, each a patch applied to a copy, were all caught in the same run: DICE ports at a tenth of their width (hardening_penalty), a redundant pair drawn 2.5 um apart (pair_spacing), SAE firing on writes (sequencer_bench) and the BLB-side bit-cell access device ten times too long (sense_margin, 78 mV at ss).
+Planted faults, each a patch applied to a copy, were all caught in the same run: DICE ports at a tenth of their width (hardening_penalty, 865 ps at ss), a redundant pair drawn 1.1 um apart (pair_spacing), SAE firing on writes (sequencer_bench, 3,804 failures) and the BLB-side bit-cell access device ten times too long (sense_margin, 75 mV at ss).
 
 Crossings and mismatch
 ----------------------
 
-The block benches were run once at four corners past the locked ones (ss at -40 C, ff at 1.08 V and 125 C, ss with bcs passives, ff with wcs passives), by ``make crossings`` at commit 11a1fab. Every row was met there: the penalty was at most 195.0 ps (ss with bcs passives), access at most 3.31 ns, no strike upset at 100 fC, and the offset sigma at most 12.9 mV. With fixed-seed mismatch (``make mismatch``), the worst of 20 penalty samples was 122.9 ps at tt and 194.3 ps at ss (sigma 5.2 ps), and 10 strike samples at each of tt and ss gave no upset. doc/crossings.rst holds the tables. These runs used the strike bench's earlier 20 ps step limit.
+The block benches were run once at four corners past the locked ones (ss at -40 C, ff at 1.08 V and 125 C, ss with bcs passives, ff with wcs passives), by ``make crossings`` at commit 11a1fab. Every row was met there: the penalty was at most 195.0 ps (ss with bcs passives), access at most 3.31 ns, no strike upset at 100 fC, and the offset sigma at most 12.9 mV. With fixed-seed mismatch (``make mismatch``), the worst of 20 penalty samples was 122.9 ps at tt and 194.3 ps at ss (sigma 5.2 ps), and 10 strike samples at each of tt and ss gave no upset. doc/crossings.rst holds the tables. These runs used the strike bench's earlier 20 ps step limit and the long-row read path, and have not been repeated on the compact read path.
 
 Strike hardening
 ----------------
 
-A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output leaves the next stage holding. In the transistor strike bench such a strike delays Q by at most 539 ps (ss) and never upsets it at 100 fC. At 200 fC (a stretch row) one strike in 296 leaves a stale word at sf. The bench also counts one upset at ss, where Q is right 205 mV inside VDD/2 when due but its crossing is placed after the due time by the first time point past it, an error of the bench that doc/failures.rst describes.
+A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output or latch node leaves the next stage holding. The latch devices of each sense amplifier are drawn short and wide at the gate areas that the offset row sets, so a resolved latch restores 0.45 mA (PMOS) and 0.25 mA (NMOS with the tail) at ss against the 0.27 mA peak of a 100 fC strike. In the transistor strike bench such strikes delay Q by at most 515 ps (ss) and never upset it at 100 fC. After a latch-node strike the DICE is back on its word at least 1.48 ns before the next rising edge (sf). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it (ss), while the other three nodes hold the word and Q stays right. At 200 fC (a stretch row) the strikes on the A and B outputs at their 90% point at sf leave the old word in both reads, 4 of 328 strikes.
 
-The data lines and one sense amplifier before it resolves are not covered. ``make strike-sweep`` sweeps a strike through a whole read on the model (doc/strike_sweep_model.rst), with rule windows from the block benches and the strike delay from the transistor strike bench. A strike on a data line upsets the read from precharge off until SAE, and one on a single resolving sense amplifier leaves the old word, which gives an uncovered window of 2,225 ps at tt and 2,370 ps at ss in a 4.4 ns read cycle with CLK 2.0 ns high. No strike on a covered node upset the model.
+The data lines and one sense amplifier before it resolves are not covered. ``make strike-sweep`` sweeps a strike through a whole read on the model (doc/strike_sweep_model.rst), with rule windows from the block benches and the strike delay from the transistor strike bench. A strike on a data line upsets the read from precharge off until SAE, and one on a single resolving sense amplifier leaves the old word, which gives an uncovered window of 2,225 ps at tt and 2,350 ps at ss in a 4.4 ns read cycle with CLK 2.0 ns high. No strike on a covered node upset the model.
 
 Energy and leakage
 ------------------
 
-The read energy at tt is 2.48 pJ, over the 1.2 pJ limit. It stays in signoff/pending with three recorded attempts and the analysis that puts it out of reach of this architecture (doc/failures.rst).
+The read energy at tt is 2.32 pJ, over the 1.2 pJ limit. It stays in signoff/pending, out of reach of this architecture, with four recorded attempts, the floor of each part and the analysis (doc/failures.rst).
 
-The energy bench feeds every part of the macro from its own supply (bench/energy_top.sp, written by ``scripts/gen_top.tcl -split``), so the parts add up to the read energy. The figures below come from ``signoff sim signoff/vouchram.toml energy --corner tt_1p20V_27C`` on the tree of commit 31b049f, with the read path extracted from its layout and the rest as schematic.
+The energy bench feeds every part of the macro from its own supply (bench/energy_top.sp, written by ``scripts/gen_top.tcl -split``), so the parts add up to the read energy. The figures below come from the CI run of commit 57b0fb2, with the read path extracted from its layout and the rest as schematic.
 
 .. list-table:: Read energy at tt by part (energy bench, the read that raises every Q)
    :header-rows: 1
@@ -271,49 +273,54 @@ The energy bench feeds every part of the macro from its own supply (bench/energy
      - Energy (fJ)
    * - four read paths
      - readpath_fj
-     - 1,388.6
+     - 1,251.2
    * - data-line precharge in the column muxes
      - dlpre_fj
-     - 278.7
+     - 319.6
    * - SAE driver
      - sae_fj
-     - 265.5
+     - 201.3
    * - row decoder
      - rowdec_fj
-     - 178.7
+     - 178.0
    * - PRE_N driver and delay chain
      - pre_n_fj
-     - 111.1
+     - 110.9
    * - array and bit-line precharge
      - array_fj
-     - 89.3
+     - 88.7
    * - CS drivers
      - cs_fj
      - 84.2
    * - WLEN driver and the delay chain it shares with WE
      - wlen_fj
-     - 53.5
+     - 54.2
    * - column select inverters in the column muxes
      - colsel_fj
-     - 25.9
+     - 26.7
    * - OE driver
      - oe_fj
-     - 0.7
+     - 6.1
    * - WE driver, write data buffers and write drivers
      - we_fj, wd_fj, wdrv_fj
      - under 0.1
    * - total
      - read_pj
-     - 2,476.2
+     - 2,320.7
 
-The model gives 2.34 pJ for the same read at tt from its block benches, 5.6% below. The standby current with the clock stopped is 0.048 uA at tt and 27 C (0.035 uA from VDD, 0.013 uA from VDDC) and 7.96 uA at ff, 1.32 V, 125 C.
+The model gives 2.17 pJ for the same read at tt from its block benches, 6.3% below (model bench in the same run). The standby current with the clock stopped is 0.048 uA at tt and 27 C and 7.94 uA at ff, 1.32 V, 125 C.
 
 Area
 ----
 
-The drawn read path of one bit is 1,370.6 um2, as signoff measures it on the layout. The rest of the macro is not drawn, and its area below is an estimate. The array and periphery hold 2,398 transistors (1,536 in the array, 576 in the row decoder, 74 in ctlbuf, 108 in the column muxes, 56 in the write drivers and 48 in the precharge). Counted at the drawn read path's density of 13.2 um2 a transistor they take about 31,600 um2. The sequencer's cells take 1,415 um2 at 41% utilisation in the OpenROAD flow, about 3,500 um2 of core. With four read paths (5,480 um2), the macro comes to about 40,600 um2. This is an upper estimate, because the read path is spread out by its 4 um pair spacing, and an array of 6T cells is drawn far denser than the read path.
+The drawn read path of one bit is 1,181.2 um2 (35.0 um by 33.7 um), as signoff measures it on the layout. The rest of the macro is not drawn, and its area below is an estimate. The array and periphery hold 2,398 transistors (1,536 in the array, 576 in the row decoder, 74 in ctlbuf, 108 in the column muxes, 56 in the write drivers and 48 in the precharge). Counted at the drawn read path's density of 11.4 um2 a transistor they take about 27,200 um2. The sequencer's cells take 1,415 um2 at 41% utilisation in the OpenROAD flow, about 3,500 um2 of core. With four read paths (4,725 um2), the macro comes to about 35,400 um2. This is an upper estimate, because the read path is spread out by its pair spacing, and an array of 6T cells is drawn far denser than the read path.
+
+.. image:: readpath_layout.png
+
+The read path is drawn as three rows of two mirrored halves: SA_A and SA_B with C1a in the top row, the sense-amplifier outputs with C2 and the Q keeper in the middle row, and DICE halves A and B with C1b in the bottom row. Every device stands at a place written in layout/readpath.tcl, and every track at a written index. ``make wiring`` prints the extracted wiring of each net, about 185 fF in all, of which about 68 fF lies inside the generated devices.
+
 
 Model
 -----
 
-model/vouchram.sv is a real-number SystemVerilog model of the macro, with parameters for each corner in model/params/. doc/model.rst gives its equations and parameters, its agreement with the transistors at all five corners (within 2.8% on access time), and the March C- and sequencer benches run on it.
+model/vouchram.sv is a real-number SystemVerilog model of the macro, with parameters for each corner in model/params/. doc/model.rst gives its equations and parameters, its agreement with the transistors at all five corners (within 2.9% on access time, make model-corners at 9f4edbd), and the March C- and sequencer benches run on it.

@@ -410,3 +410,14 @@ Keeper clamp beside the tap
 ---------------------------
 
 The Q keeper, redrawn with its output pair beside C2, first ended its NMOS row in a clamp. A clamp's contact heads are wider than its 0.15 um channel, and at 0.24 um from the tap column the DRC reported Act.b and pSD.d. Each row of the keeper now ends in an enable device, whose diffusion is as wide as its contacts.
+
+Data-line differential under its budget at ss
+---------------------------------------------
+
+In the CI run of commit 57b0fb2 the readback's data-line differential at SAE for a read after a read of opposite data was 121 mV at ss_1p08V_125C, against the architecture's 150 mV budget and 156 mV in the CI run of f4f19ad. The sense-amplifier latch devices, redrawn short and wide against the latch-node strike, add junction and overlap capacitance to the latch nodes, which hang on DL and DLB through the isolation devices until SAE rises, so the same bit-line current develops less differential. No row gates the figure, and bit_errors stays 0 at every corner. The offset sigma fell to 7.9 mV in the same run, so the differential is still 15 times the offset sigma, the ratio that the budget stands for. The fix, not made yet, is a shorter latch node (drain area) or a later SAE at ss. The case stands in signoff/pending as sense-budget.
+
+Stretch strike at 200 fC on the sense-amplifier outputs at sf
+-------------------------------------------------------------
+
+In the CI run of commit 57b0fb2 the stretch row strike_200fc gave 4 upsets at sf_1p08V_m40C: the strikes on the A and B outputs (at and bt) at their 90% point, in both reads. Q did not cross in either read, so the bench counted a stale word. The likely cause is that a 200 fC strike holds the struck output low past the end of the SAE pulse at sf, so its port never writes and the DICE keeps the old word; the waveforms were not opened to confirm it. The 100 fC row holds at every corner. The stretch row gates nothing and stays unmet.
+

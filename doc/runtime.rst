@@ -225,3 +225,26 @@ The time points of the same four runs, counted from the waveform file that the r
 With the trapezoidal rule every bench run here completed at the corners given, with the verdicts of gear. It saves about a fifth of the readback's time (1,393 s against 1,812 s at ff, the longest run), and the readback sets the length of a CI run, so signoff/vouchram.toml now integrates with the trapezoidal rule at ngspice's default tolerances. signoff/readpath.toml keeps gear, because its three penalty runs take seconds. The rule moves figures that gate no row: the DICE commit margin after a struck sense-amplifier output at ss fell from 253.4 ps to 49.5 ps, the hold-strike delay at ss grew by 13.5 ps, SAE fall to PRE_N fall at ff came 12.6 ps closer, and the read energy rose 1.3% above a run at tighter tolerance. The same strike run with gear at reltol 1e-4 (779 s) gave 0 upsets, 539.1 ps, a hold-strike delay of 37.0 ps, 507.0 mV and a commit margin of 150.3 ps, so the commit margin moves with the tolerance under either method, and it is read as an estimate.
 
 With the compact read path and the two-finger latch, the strike bench with the trapezoidal rule (signoff sim of the tree of commit 2a6f8c2, three corners at a time beside two other runs) gave no upset in 328 strikes at each of the five corners and took about 6.3 minutes a corner, and the model bench at tt gave an access error of 2.03%.
+
+Run with the compact read path and the trapezoidal rule
+-------------------------------------------------------
+
+The CI run of commit 57b0fb2, in a fresh clone beside the shared folder with an empty HOME, on eight cores and with nothing else running, took 16 s for signoff/readpath.toml and 1,643 s for signoff/vouchram.toml (planted faults 40 s), 1,668 s (27.8 minutes) in all. ``.ci/run`` gave its CPU total as 196.9 core-minutes (user 196.2, system 0.6), within the 200 allowed by a small margin. The times of each run, from the times of its deck and log:
+
+.. list-table:: Times in the CI run of 57b0fb2
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - readback, five corners at once
+     - 1,241 s (ss) to 1,372 s (ff)
+   * - strike, ten runs (two charges, five corners), three at a time beside the readback
+     - 383 s to 435 s each
+   * - access at ss, energy at tt, leakage at tt and ff
+     - 124 s to 185 s each
+   * - strike_ports_cold, two runs
+     - about 100 s each
+   * - penalty, five corners, and model_read, five corners
+     - 10 s to 16 s each
+
+The readback runs start first and still set the length of the run, and every other row ends before the last of them. On a machine with two cores the same CPU total would take at least 99 minutes, inside CI's 120 minutes.

@@ -2,7 +2,7 @@
 
 vouchram is a 64-word by 4-bit single-port SRAM macro with a strike-hardened read path, for a radiation-tolerant microcontroller on IHP SG13G2. Every analog device is an sg13_lv transistor at 1.2 V, and the macro is specified from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-Each bit senses its data lines with two latch-type sense amplifiers. Their outputs stay low unless SAE is high, and each writes one port of a DICE latch directly, SA_A into N0 and SA_B into N2, so no delay chain stands between sensing and the latch. Q is driven through two stages of Muller C-elements, both gated by OE, and a weak OE-gated C-element of N1 and N3 keeps Q at the DICE's word. A strike on any DICE node, C-element node or resolved sense-amplifier output leaves the next C-element holding, so Q keeps its value. One bit's read path is drawn in Magic from the kit's device generators and signed off extracted.
+Each bit senses its data lines with two latch-type sense amplifiers. Their outputs stay low unless SAE is high, and each writes one port of a DICE latch directly, SA_A into N0 and SA_B into N2, so no delay chain stands between sensing and the latch. Q is driven through two stages of Muller C-elements, both gated by OE, and a weak OE-gated C-element of N1 and N3 keeps Q at the DICE's word. A strike on any DICE node or C-element node, or on a resolved sense-amplifier output or latch node, leaves the next C-element holding, so Q keeps its value. The latch devices of each sense amplifier are short and wide, so a resolved latch holds its nodes against the strike. One bit's read path is drawn in Magic from the kit's device generators and signed off extracted.
 
 ```
             A[5:2]  A[1:0]                16 x 16 6T array, four local word lines a row
@@ -37,35 +37,35 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit f4f19ad beside the shared folder, with an empty HOME (8 cores, 2,303 s for signoff/vouchram.toml, 2,334 s in all). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: every item that failed stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner. A second CI run, of commit 0719df0 (a tidier reset test, Makefile targets outside CI and one merged block of the model), gave the same figures in 2,306 s.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | readback_typical | 0 bit errors | 0 at tt_1p20V_27C | extracted read path | met |
 | readback | 0 bit errors at every corner | 0 at all five corners | extracted read path | met |
-| strike (100 fC) | 0 upsets | 0 at all five corners, 296 strikes each | extracted read path | met |
-| strike_200fc (stretch) | 0 upsets | 1 at ss (an error of the bench's crossing window, doc/failures.rst), 1 at sf, 0 at tt, ff and fs | extracted read path | stretch, unmet |
-| access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.31 ns, CLK high 2.0 ns, CLK fall to SAE 0.67 ns | extracted read path | met |
-| hardening_penalty | 200 ps at every corner | 184.5 ps at ss, 153.2 at sf, 117.0 at tt, 111.1 at fs, 80.9 at ff | extracted read path | met |
-| offset_sa_a | 15 mV sigma | 11.4 mV, 50 samples at tt | schematic | met |
-| offset_sa_b | 15 mV sigma | 7.2 mV, 50 samples at tt | schematic | met |
-| read_energy | 1.2 pJ at tt | 2.48 pJ (read paths 1.39, ctlbuf 0.52, data-line precharge 0.30, row decoder 0.18, array 0.09) | extracted read path | missed, in signoff/pending |
+| strike (100 fC) | 0 upsets | 0 at all five corners, 328 strikes each, sense-amplifier latch nodes included | extracted read path | met |
+| strike_200fc (stretch) | 0 upsets | 4 at sf (strikes on the A and B outputs at their 90% point, both reads), 0 at tt, ss, ff and fs | extracted read path | stretch, unmet |
+| access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.25 ns, CLK high 2.0 ns, CLK fall to SAE 0.63 ns | extracted read path | met |
+| hardening_penalty | 200 ps at every corner | 147.9 ps at ss, 127.9 at sf, 93.4 at tt, 87.4 at fs, 64.5 at ff | extracted read path | met |
+| offset_sa_a | 15 mV sigma | 7.9 mV, 50 samples at tt | schematic | met |
+| offset_sa_b | 15 mV sigma | 7.3 mV, 50 samples at tt | schematic | met |
+| read_energy | 1.2 pJ at tt | 2.32 pJ (read paths 1.25, data-line precharge 0.32, SAE 0.20, row decoder 0.18, PRE_N 0.11, array 0.09, CS 0.08, the rest 0.09) | extracted read path | missed, out of reach, in signoff/pending |
 | standby_leakage | 0.5 uA at tt, 27 C | 0.048 uA | extracted read path | met |
-| standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 7.96 uA | extracted read path | stretch, unmet |
-| pair_spacing | at least 4 um | 23.0 um (C1a and C1b outputs) | layout | met |
-| model_access | 10% at tt, ss and ff | 2.72% at ss, 1.92% at tt, 1.32% at ff (model 3.220 ns against 3.310 ns at ss) | model against extracted read path | met |
+| standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 7.94 uA | extracted read path | stretch, unmet |
+| pair_spacing | at least 4 um | 14.5 um (inner pull-up nodes of C1a and C1b) | layout | met |
+| model_access | 10% at tt, ss and ff | 2.87% at ss, 2.43% at tt, 1.42% at ff (model 3.158 ns against 3.251 ns at ss) | model against extracted read path | met |
 | sequencer_bench | 0 failures | 0 in 63,455 checks | Icarus, RTL and model | met |
 | sequencer_reset | 0 unknown outputs | 0 in 1,156 checks | Icarus, RTL and mapped netlist | met |
 | sequencer_routing | 0 violations | 0 | OpenROAD flow | met |
 | sequencer setup slack, slow and fast | at least 0 ns | 0.748 ns and 1.069 ns | OpenROAD flow, 5% derate | met |
 | sequencer hold slack, slow and fast | at least 0 ns | 0.127 ns and 0.022 ns | OpenROAD flow, 5% derate | met |
 | strike_ports_cold (the project's row) | 0 upsets | 0 in 164 strikes on atb and btb, ss_1p08V_125C at -40 C | extracted read path | met |
-| sense_margin (the project's row) | at least 150 mV | 226 mV at ss, 275 at sf, 423 at tt, 538 at fs, 762 at ff | extracted read path | met |
-| hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 184.5 ps at ss, 117.1 at tt, 80.9 at ff; DRC 0 errors, LVS match of 104 devices and 7 ports | extracted | SIGNOFF PASS |
+| sense_margin (the project's row) | at least 150 mV | 231 mV at ss, 275 at sf, 441 at tt, 633 at fs, 927 at ff | extracted read path | met |
+| hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 147.9 ps at ss, 93.4 at tt, 64.5 at ff; DRC 0 errors, LVS match of 104 devices and 7 ports, 1,181.2 um2 | extracted | SIGNOFF PASS |
 
-The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run a strike delayed a read by at most 539 ps (ss), a hold strike delayed the next read by at most 38 ps (ss), the least Q margin at the due time was 500 mV (ss), and the DICE committed at least 119 ps before SAE fell after a struck sense-amplifier output (sf). The readback's edge-order margins are at least 104 ps (WL fall to PRE_N fall at ff) against 50 ps, and the data-line differential at SAE for a read after a read of opposite data is at least 156 mV (ss). All four planted faults were caught: narrow DICE ports (penalty 1,001 ps at ss), a redundant pair drawn close (2.54 um), SAE firing on writes (3,804 failures of the sequencer bench) and a long bit-cell access device (sense margin 78 mV at ss). The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The Tcl tests give 202 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist. CI took 38.9 minutes, over the 35 minutes allowed (doc/runtime.rst).
+The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. It strikes the four latch nodes of the two sense amplifiers at their output's 90% point, 75 ps and 150 ps after it and 300 ps before SAE falls. In the same run a strike delayed a read by at most 515 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). After a latch-node strike the DICE held its word again at least 1.48 ns before the next rising edge (sf). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback's edge-order margins are at least 103 ps (WL fall to PRE_N fall at ff) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 121 mV (ss), under the architecture's 150 mV budget (listed in signoff/pending), and 15 times the sense amplifiers' offset sigma. All four planted faults were caught: narrow DICE ports (penalty 865 ps at ss), a redundant pair drawn close (1.11 um), SAE firing on writes (3,804 failures of the sequencer bench) and a long bit-cell access device (sense margin 75 mV at ss). The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The Tcl tests give 210 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
 
-Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch) and doc/strike_sweep.rst. Every row is met at the four crossings. The crossing ss, 1.08 V, -40 C once missed the strike row, and its case is now the row strike_ports_cold, run in CI.
+Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch, of an earlier read path), doc/strike_sweep.rst, doc/strike_sweep_model.rst and doc/model.rst. The crossings and the mismatch runs have not been repeated on the compact read path.
 
 ## Building and testing
 
@@ -87,6 +87,7 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 | `make strike-sweep` | strike time swept through a read on the model at tt and ss, with the transistor strike bench's delay | doc/strike_sweep_model.rst |
 | `make strike-sweep-transistor` | strike time swept through both reads of the transistor strike bench at tt and ss | doc/strike_sweep.rst |
 | `make plots` | read waveforms at tt and ss, penalty and access time at the five corners | doc/*.png |
+| `make wiring` | the extracted wiring capacitance of each net of the drawn read path, largest first | printed |
 | `make wiring` | wiring capacitance of each net of the extracted read path, largest first, with the total | printed only |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
@@ -99,7 +100,7 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 | rtl/ | the sequencer, ctrl.sv |
 | model/ | the real-number model of the macro, vouchram.sv, and its parameters at the five corners in params/, written by `make model-corners` |
 | flow/ | the Yosys script that maps ctrl to sg13g2_stdcell for the transistor benches, and the OpenROAD flow of ctrl (seq_flow.sh with its configuration, constraints and report reader) |
-| layout/ | the Magic Tcl script that draws the read path, the spacing check and the layout picture |
+| layout/ | the Magic Tcl script that draws the read path at written coordinates, the spacing check and the layout picture |
 | bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, the SystemVerilog benches around the model, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
 | scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the model bench, the raw-file reader, the netlister and the generators, each tested with tcltest in tests/ |
 | signoff/ | the two configurations (vouchram.toml for the macro, readpath.toml for the drawn read path), the copies of the locked limits and the pending list |
