@@ -100,7 +100,7 @@ The benches run CLK at 4 ns with 1.6 ns high (readback, sequencer) and at 4.4 ns
 
 .. image:: read_ss_1p08V_125C.png
 
-The read waveforms (CLK, SAE, N0, N2, C1a and Q of bit 0) come from bench/readwave.sp, the access bench writing its waveforms, run by ``make plots`` at commit 3616582 with the read path extracted.
+The read waveforms (CLK, SAE, N0, N2, C1a and Q of bit 0) come from bench/readwave.sp, the access bench writing its waveforms, run by ``make plots`` at commit 8352c67 with the compact read path extracted. Q crosses VDD/2 once in each read.
 
 Specification figures
 ---------------------
@@ -240,7 +240,7 @@ Every figure in this table comes from the CI run of commit 57b0fb2 (``.ci/run`` 
 
 In the same run the readback's edge-order margins were at least 103 ps (WL fall to PRE_N fall at ff) against 50 ps. The data-line differential at SAE for a read after a read of opposite data was at least 121 mV (ss), under the architecture's 150 mV budget, because the data lines carry the wider latch devices of the sense amplifiers until SAE rises; it is 15 times the offset sigma. A strike at 100 fC delayed a read by at most 515 ps (ss), and Q's margin when the read is due was at least 505 mV (ss). CLK fall to SAE was 0.628 ns at ss. The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The drawn read path alone (signoff/readpath.toml) ended SIGNOFF PASS: DRC 0 errors, LVS match of 104 devices and 7 ports, penalty 93.4 ps at tt, 147.9 ps at ss and 64.5 ps at ff. At ss the rising Q has the DICE node 58 ps behind the reference latch node (penalty bench).
 
-The plot below, of the earlier long-row read path, was made by ``make plots`` at commit 3616582 and has not been made again.
+The plot below was made by ``make plots`` at commit 8352c67 with the compact read path extracted.
 
 .. image:: penalty_access_corners.png
 
