@@ -478,6 +478,14 @@ foreach node $struck
     let stop = time[length(time) - 1]
     let last0 = vecmax(time*off*(time ge $first)*(time lt $end0))
     let last1 = vecmax(time*off*(time ge $second)*(time lt $end1))
+
+    * A DICE that never leaves its word holds it from the strike on, not from time zero.
+    if last0 < $first
+      let last0 = $first
+    end
+    if last1 < $second
+      let last1 = $second
+    end
     let settle = vecmin(time + (time le last0)) - $next0
     let settle1 = vecmin(time + (time le last1))
     if settle1 > stop

@@ -254,7 +254,7 @@ The block benches were run once at four corners past the locked ones (ss at -40 
 Strike hardening
 ----------------
 
-A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output or latch node leaves the next stage holding. The latch devices of each sense amplifier are drawn short and wide at the gate areas that the offset row sets, so a resolved latch restores 0.45 mA (PMOS) and 0.25 mA (NMOS with the tail) at ss against the 0.27 mA peak of a 100 fC strike. In the transistor strike bench such strikes delay Q by at most 515 ps (ss) and never upset it at 100 fC. After a latch-node strike the DICE is back on its word at least 1.48 ns before the next rising edge (sf). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it (ss), while the other three nodes hold the word and Q stays right. At 200 fC (a stretch row) the strikes on the A and B outputs at their 90% point at sf leave the old word in both reads, 4 of 328 strikes.
+A strike on a DICE node, on a C-element's output or inner node, or on a resolved sense-amplifier output or latch node leaves the next stage holding. The latch devices of each sense amplifier are drawn short and wide at the gate areas that the offset row sets, so a resolved latch restores 0.45 mA (PMOS) and 0.25 mA (NMOS with the tail) at ss against the 0.27 mA peak of a 100 fC strike. In the transistor strike bench such strikes delay Q by at most 515 ps (ss) and never upset it at 100 fC. After a latch-node strike the DICE is back on its word at least 0.92 ns before the next rising edge (ss, signoff sim of the strike bench after its settle figure was mended). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it (ss), while the other three nodes hold the word and Q stays right. At 200 fC (a stretch row) the strikes on the A and B outputs at their 90% point at sf leave the old word in both reads, 4 of 328 strikes.
 
 The data lines and one sense amplifier before it resolves are not covered. ``make strike-sweep`` sweeps a strike through a whole read on the model (doc/strike_sweep_model.rst), with rule windows from the block benches and the strike delay from the transistor strike bench. A strike on a data line upsets the read from precharge off until SAE, and one on a single resolving sense amplifier leaves the old word, which gives an uncovered window of 2,225 ps at tt and 2,350 ps at ss in a 4.4 ns read cycle with CLK 2.0 ns high. No strike on a covered node upset the model.
 

@@ -288,7 +288,7 @@ The built macro at commit 508b4bb was reviewed by running cases outside the proj
      - serious
      - The latch devices are short and wide at the former gate areas (NMOS 3.9/0.13 um, PMOS 3.85/0.13 um, two fingers), so a resolved latch holds its nodes against the strike's 0.27 mA peak at ss with 0.45 mA from its PMOS and 0.25 mA from its NMOS and tail. The offset stays, since the gate areas do (doc/failures.rst).
      - strike, with the four latch nodes struck at their amplifier's 90% point, 75 ps and 150 ps after it and 300 ps before SAE falls, in both reads; the bench prints dice_settle_ps and latch_strike_settle_ps
-     - before the fix, 2 upsets in 328 strikes at ss (signoff sim at 99a06f6); after it, see the README's table for the CI run. A latch-node strike leaves the DICE back on its word at least 1.27 ns before the next rising edge (ss). A DICE-node hold strike can leave a node off its word at that edge (dice_settle_ps positive at every corner) while Q stays right, which stays open.
+     - before the fix, 2 upsets in 328 strikes at ss (signoff sim at 99a06f6); after it, see the README's table for the CI run. A latch-node strike leaves the DICE back on its word at least 0.92 ns before the next rising edge (ss, signoff sim after the settle figure was mended). A DICE-node hold strike can leave a node off its word at that edge (dice_settle_ps positive at every corner) while Q stays right, which stays open.
    * - R2
      - The read path was drawn as one row about five times longer than high, with 216 fF of wiring, pairs 23 um apart, and a script that had grown a placer and a track router.
      - serious

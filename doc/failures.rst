@@ -332,7 +332,7 @@ Scratch copies of model_read with the latch devices resized in the new extractio
 Settle figure that voided the strike row
 ----------------------------------------
 
-The first version of the strike bench's DICE settle figure printed an error line when any node was still off its word at the end of a run. At ss_1p08V_125C on the read path of commit 99a06f6 that was so after 11 strike runs, and signoff voided the whole run, so the strike row was not judged at all. The next version printed a settle time of 1e12 ps for such a run, because the search for the first time point after the last one off the word found none. The bench now cuts the settle time of such a run at the end of the run, so the figure is then a lower bound, and prints the count of such runs as dice_unsettled_runs.
+The first version of the strike bench's DICE settle figure printed an error line when any node was still off its word at the end of a run. At ss_1p08V_125C on the read path of commit 99a06f6 that was so after 11 strike runs, and signoff voided the whole run, so the strike row was not judged at all. The next version printed a settle time of 1e12 ps for such a run, because the search for the first time point after the last one off the word found none. The bench now cuts the settle time of such a run at the end of the run, so the figure is then a lower bound, and prints the count of such runs as dice_unsettled_runs. A third fault showed in the CI run of commit 57b0fb2: a run whose DICE never left its word took its settle time from time zero, so latch_strike_settle_ps read -5,449 ps at ss, the distance from time zero to the next rising edge. Such a run now holds its word from the strike on, and the strike bench at the five corners (signoff sim after the change) gave the same upsets, delays and dice_settle_ps, with latch_strike_settle_ps at -923 ps at ss, -1,476 ps at sf, -1,649 ps at tt, -1,610 ps at fs and -1,841 ps at ff.
 
 DICE nodes off their word after hold strikes
 --------------------------------------------
@@ -342,8 +342,8 @@ The settle figure of the strike bench stays positive after the latch fix (signof
 Model released a late Q early by rounding
 -----------------------------------------
 
-The model's strike sweep at tt, run by hand on commit 99a06f6 with a strike delay of 42.498 ps, counted 18 upsets for the DICE-node class where the same strikes had been late reads before. A late Q is released by an event that waits until q_release, and the wait is rounded to the 1 ps precision, so with a delay that was not a whole number of picoseconds the event could fire just before q_release, and the release test then kept the old word. The release now takes the time at which the wait ends.
-With the strike bench's step allowed to reach 100 ps, strike_200fc gave one upset at ss_1p08V_125C: a 200 fC strike on the C1b output at Q's 80% point of the read that lowers Q (a copy of the strike bench that struck only C1b and wrote its waveforms, signoff sim at 0719df0). C1b was driven to -0.73 V, C2 held Q near 0.87 V, and Q fell through VDD/2 about 25 ps before the read was due, with 205 mV of margin when due, while the DICE held the new word. The bench counts a crossing in a read's window by the first time point after it, not by its interpolated time, and that point fell after the due time, so the read was counted as having no crossing. The read is late (537 ps) but right, so this upset is an error of the bench. The fix is to place each crossing in its window by its interpolated time. It is not made yet, so the stretch row still prints 1 at ss. The upset at sf (a strike on atb that leaves a stale word) is real, as before.
+The model's strike sweep at tt, run as the model steps of make strike-sweep on commit 99a06f6 with a strike delay of 42.498 ps, counted 18 upsets for the DICE-node class where the same strikes had been late reads before. A late Q is released by an event that waits until q_release, and the wait is rounded to the 1 ps precision, so with a delay that was not a whole number of picoseconds the event could fire just before q_release, and the release test then kept the old word. The release now takes the time at which the wait ends.
+
 
 Compact read path no faster than the long row
 ---------------------------------------------
@@ -353,7 +353,7 @@ The first compact floor plan of the read path (three rows of two mirrored halves
 Wiring floor of the generated devices
 -------------------------------------
 
-The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run by hand with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 182.9 fF. The same extraction of the railed layout (184.8 fF) gave 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
+The compact floor plan was meant to bring the wiring to about a third of the long row's 216 fF. A Magic extraction (cthresh 0) of the flattened first compact layout, run outside signoff with parts of the wiring left out, gave 68 fF for the placed devices with no wire at all, 122 fF with the second-metal stubs and their vias, 169 fF with the third-metal tracks and 211 fF with the fifth-metal risers. The metal and poly inside the kit's generated devices alone are above the aim, and every terminal takes its own stub, via stack and track. The aim is not met: the drawn read path has 182.9 fF. The same extraction of the railed layout (184.8 fF) gave 83 fF for the devices with their supply rails, 11 fF more for the gate stubs, 20 fF for the source and drain stubs, 31 fF for the tracks and 40 fF for the risers. Reaching it would need shared diffusion and first-metal wiring between neighbouring devices, which the generators do not draw.
 
 Riser coupling
 --------------
