@@ -37,7 +37,7 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner. The commits after 57b0fb2 change only documents, plots and signoff/pending, which lost its CI-time row and gained the sense-budget row.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner. After 57b0fb2, signoff/pending lost its CI-time row and gained the sense-budget row, and commit b158324 mended the strike bench's settle figure for a DICE that never leaves its word; the rest changes documents and plots.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
