@@ -306,7 +306,7 @@ The built macro at commit 508b4bb was reviewed by running cases outside the proj
      - serious
      - The macro's benches integrate with the trapezoidal rule, which takes about a fifth fewer time points than gear at the same tolerances (doc/runtime.rst). .ci/run prints its CPU total.
      - .ci/run's last line and doc/runtime.rst
-     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, readback runs of 1,241 s to 1,372 s
+     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, 30.1 minutes and 207.4 core-minutes in that of 4766314, so the CPU total sits at its limit (signoff/pending)
    * - R5
      - In the first read after reset, Q crosses VDD/2 several times near mid-rail before it settles, and at ff, 1.08 V, 125 C the fixture leaves C1a and C1b opposite to the DICE preset (case 29).
      - minor

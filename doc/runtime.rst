@@ -247,4 +247,4 @@ The CI run of commit 57b0fb2, in a fresh clone beside the shared folder with an 
    * - penalty, five corners, and model_read, five corners
      - 10 s to 16 s each
 
-The readback runs start first and still set the length of the run, and every other row ends before the last of them. On a machine with two cores the same CPU total would take at least 99 minutes, inside CI's 120 minutes.
+The readback runs start first and still set the length of the run, and every other row ends before the last of them. On a machine with two cores the same CPU total would take at least 99 minutes, inside CI's 120 minutes. A second CI run, of commit 4766314 (the same circuits, a mended settle figure in the strike bench), started from the session's shell with its environment, took 1,805 s (30.1 minutes) and 207.4 core-minutes, with readback runs of 1,292 s to 1,428 s. The CPU total therefore sits at its limit and passes it by 4% on a slower run; it stands in signoff/pending as ci-time.
