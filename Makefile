@@ -16,8 +16,13 @@ build/ctrl/ctrl_mapped.v: rtl/ctrl.sv flow/synth.tcl
 	mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl
 
-build/ctrl/ctrl.sp: build/ctrl/ctrl_mapped.v scripts/netlist.tcl
-	tclsh scripts/netlist.tcl $< $(KIT_SPICE) $@
+# The transistor benches simulate the flow's final netlist, clock tree included.
+build/flow/ctrl_final.v: rtl/ctrl.sv flow/seq_flow.sh flow/config.mk flow/ctrl.sdc $(wildcard flow/*.tcl)
+	flow/seq_flow.sh netlist
+
+build/ctrl/ctrl.sp: build/flow/ctrl_final.v scripts/netlist.tcl
+	mkdir -p build/ctrl
+	tclsh scripts/netlist.tcl -outputs $(word 1,$(KIT_VERILOG)) $< $(KIT_SPICE) $@
 
 spice/vouchram.sp: scripts/gen_top.tcl scripts/generate.tcl
 	tclsh scripts/gen_top.tcl $@

@@ -25,24 +25,14 @@ xload1 q1 0 cparasitic c={cq}
 xload2 q2 0 cparasitic c={cq}
 xload3 q3 0 cparasitic c={cq}
 
-* power-up content: every dice holds 1, opposite to the first read of every pattern, and q is undriven
-.ic v(xdut.xreadpath0.n0)={vdd}
-.ic v(xdut.xreadpath0.n1)=0
-.ic v(xdut.xreadpath0.n2)={vdd}
-.ic v(xdut.xreadpath0.n3)=0
-.ic v(xdut.xreadpath1.n0)={vdd}
-.ic v(xdut.xreadpath1.n1)=0
-.ic v(xdut.xreadpath1.n2)={vdd}
-.ic v(xdut.xreadpath1.n3)=0
-.ic v(xdut.xreadpath2.n0)={vdd}
-.ic v(xdut.xreadpath2.n1)=0
-.ic v(xdut.xreadpath2.n2)={vdd}
-.ic v(xdut.xreadpath2.n3)=0
-.ic v(xdut.xreadpath3.n0)={vdd}
-.ic v(xdut.xreadpath3.n1)=0
-.ic v(xdut.xreadpath3.n2)={vdd}
-.ic v(xdut.xreadpath3.n3)=0
-.ic v(q0)={vdd/2}
-.ic v(q1)={vdd/2}
-.ic v(q2)={vdd/2}
-.ic v(q3)={vdd/2}
+* power-up content: every dice holds 1, opposite to the first read of every pattern, with its c-element stage
+* Q starts at the same level, as a bus keeper would hold it, so the first read moves it once.
+.ic v(xdut.xreadpath0.n0)={vdd} v(xdut.xreadpath0.n1)=0 v(xdut.xreadpath0.n2)={vdd} v(xdut.xreadpath0.n3)=0
+.ic v(xdut.xreadpath0.c1a)=0 v(xdut.xreadpath0.c1ak)={vdd} v(xdut.xreadpath0.c1b)=0 v(xdut.xreadpath0.c1bk)={vdd}
+.ic v(xdut.xreadpath1.n0)={vdd} v(xdut.xreadpath1.n1)=0 v(xdut.xreadpath1.n2)={vdd} v(xdut.xreadpath1.n3)=0
+.ic v(xdut.xreadpath1.c1a)=0 v(xdut.xreadpath1.c1ak)={vdd} v(xdut.xreadpath1.c1b)=0 v(xdut.xreadpath1.c1bk)={vdd}
+.ic v(xdut.xreadpath2.n0)={vdd} v(xdut.xreadpath2.n1)=0 v(xdut.xreadpath2.n2)={vdd} v(xdut.xreadpath2.n3)=0
+.ic v(xdut.xreadpath2.c1a)=0 v(xdut.xreadpath2.c1ak)={vdd} v(xdut.xreadpath2.c1b)=0 v(xdut.xreadpath2.c1bk)={vdd}
+.ic v(xdut.xreadpath3.n0)={vdd} v(xdut.xreadpath3.n1)=0 v(xdut.xreadpath3.n2)={vdd} v(xdut.xreadpath3.n3)=0
+.ic v(xdut.xreadpath3.c1a)=0 v(xdut.xreadpath3.c1ak)={vdd} v(xdut.xreadpath3.c1b)=0 v(xdut.xreadpath3.c1bk)={vdd}
+.ic v(q0)={vdd} v(q1)={vdd} v(q2)={vdd} v(q3)={vdd}

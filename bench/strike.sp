@@ -30,8 +30,13 @@ xdwl1 wl1 wl1_s vdd vss sg13g2_inv_4
 xcwl0 wl0 vss cparasitic c=10f
 xcwl1 wl1 vss cparasitic c=10f
 
-* control line drivers, with the other three bits as wire load
-xctl pre_n_i vss cs_i0 vss vss vss vss sae_i vdd vss vss vss vss pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vdd vdd vdd vdd vdd vdd vss ctlbuf
+* control line drivers of ctlbuf that the column uses, with the other three bits as wire load
+* OE starts high, as after the first read, so the hold strikes before the first SAE pulse meet a driven Q.
+xpre pre_n_i pre_n vdd vss ctlbuf_pre
+xsae sae_i sae sae_end_n vdd vss ctlbuf_sae
+xcs0 cs_i0 cs0 vdd vss ctlbuf_cs
+xoe vdd sae_end_n oe vdd vss ctlbuf_oe
+.ic v(oe)={vdd}
 xcpre pre_n vss cparasitic c=60f
 xccs0 cs0 vss cparasitic c=50f
 xcsae sae vss cparasitic c=60f

@@ -35,6 +35,12 @@ logs=$(flow_variable LOG_DIR)
 orfs_make "$results/6_final.v" > "$work/flow.log" 2>&1 \
     || fail "the OpenROAD flow failed" "$work/flow.log"
 
+# the transistor benches take the final netlist alone
+if [ "${1:-}" = "netlist" ]; then
+    cp "$results/6_final.v" "$work/ctrl_final.v"
+    exit 0
+fi
+
 # Slacks come from an openroad run on 6_final.odb for each library corner
 # alone, with the flow's extracted parasitics and the SDC's 5% derate.
 for corner in slow fast; do

@@ -39,6 +39,28 @@ proc read_kit {path} {
     return $pins
 }
 
+# output pins of each kit cell, from the kit's Verilog models
+proc read_outputs {path} {
+    set outputs [dict create]
+    set cell ""
+    foreach line [split [read_text $path] "\n"] {
+        if {[regexp {^\s*module\s+(\S+)\s*\(} $line -> name]} {
+            set cell [string tolower $name]
+            dict set outputs $cell {}
+        } elseif {$cell ne "" && [regexp {^\s*output\s+([^;]*);} $line -> names]} {
+            foreach pin [split $names ,] {
+                dict lappend outputs $cell [string toupper [string trim $pin]]
+            }
+        } elseif {[regexp {^\s*endmodule} $line]} {
+            set cell ""
+        }
+    }
+    if {[dict size $outputs] == 0} {
+        fail "no module found in $path"
+    }
+    return $outputs
+}
+
 # verilog tokens with their line numbers
 proc tokenize {text} {
     while {[regexp -indices {/\*.*?\*/} $text span]} {
@@ -287,7 +309,10 @@ proc parse_module {} {
                     set pin [take id]
                     take (
                     if {[at )]} {
-                        fail "$where: pin $pin of $name is left unconnected"
+                        take )
+                        dict set pins [string toupper $pin] ""
+                        if {[at ,]} {take ,}
+                        continue
                     }
                     set net [bits]
                     if {[llength $net] != 1} {
@@ -333,12 +358,17 @@ proc main {arguments} {
     global tokens cursor port_bits default_ports
 
     set ports $default_ports
-    if {[lindex $arguments 0] eq "-ports"} {
-        set ports [lindex $arguments 1]
+    set outputs [dict create]
+    while {[string match -* [lindex $arguments 0]]} {
+        switch -- [lindex $arguments 0] {
+            -ports {set ports [lindex $arguments 1]}
+            -outputs {set outputs [read_outputs [lindex $arguments 1]]}
+            default {fail "unknown option [lindex $arguments 0]"}
+        }
         set arguments [lrange $arguments 2 end]
     }
     if {[llength $arguments] != 3} {
-        fail "usage: tclsh scripts/netlist.tcl ?-ports LIST? MAPPED.v KIT.spice OUT.sp"
+        fail "usage: tclsh scripts/netlist.tcl ?-ports LIST? ?-outputs KIT.v? MAPPED.v KIT.spice OUT.sp"
     }
     lassign $arguments verilog kit output
 
@@ -397,8 +427,21 @@ proc main {arguments} {
                 lappend nodes [string tolower $pin]
                 continue
             }
-            if {![dict exists $pins $pin]} {
-                fail "$where: pin $pin of $name ($cell) is left unconnected"
+            # The clock tree's dummy loads leave their outputs open, which the kit's Verilog allows.
+            if {![dict exists $pins $pin] || [dict get $pins $pin] eq ""} {
+                if {![dict exists $outputs $cell] || [lsearch -exact [dict get $outputs $cell] $pin] < 0} {
+                    if {[dict exists $pins $pin]} {
+                        fail "$where: pin $pin of $name is left unconnected"
+                    }
+                    fail "$where: pin $pin of $name ($cell) is left unconnected"
+                }
+                set node [node_name "open_${name}_$pin"]
+                if {[dict exists $used $node]} {
+                    fail "$where: open pin $pin of $name maps to $node twice"
+                }
+                dict set used $node 1
+                lappend nodes $node
+                continue
             }
             set bit [root [dict get $pins $pin]]
             if {$bit eq "'1"} {

@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] textfile.tcl]
 
 namespace eval readcheck {
-    variable vectors {clk pre_n wlany sae saany q0 q1 q2 q3 dl0 dlb0}
+    variable vectors {clk pre_n wlany sae saany q0 q1 q2 q3 dl0 dlb0 dl1 dlb1 dl2 dlb2 dl3 dlb3}
     variable sa_reset_level 0.05
 }
 
@@ -162,6 +162,8 @@ proc readcheck::least {values what} {
 
 # figures
 
+# Q is undriven until the first read, so in those cycles it must stay at
+# the level it started from, as a bus keeper would hold it.
 proc readcheck::q_figures {wave edges expect vdd} {
     set half [expr {$vdd / 2.0}]
     set times [dict get $wave time]
@@ -179,7 +181,7 @@ proc readcheck::q_figures {wave edges expect vdd} {
         for {set bit 0} {$bit < 4} {incr bit} {
             set q [sample $times [dict get $wave q$bit] $at]
             if {$value eq "Z"} {
-                if {abs($q - $half) > 0.25 * $vdd} {
+                if {abs($q - [lindex [dict get $wave q$bit] 0]) > 0.25 * $vdd} {
                     incr errors
                 }
                 continue
@@ -196,6 +198,24 @@ proc readcheck::q_figures {wave edges expect vdd} {
         }
     }
     return [list $errors [expr {1e3 * [least $margins q_margin_mv]}]]
+}
+
+# Q moves at most once in a cycle, so a bit that crosses VDD/2 more than
+# once between two rising edges counts as one error in that cycle.
+proc readcheck::crossing_errors {wave edges vdd} {
+    set half [expr {$vdd / 2.0}]
+    set times [dict get $wave time]
+    set errors 0
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set values [dict get $wave q$bit]
+        set all [concat [crossings $times $values $half rise] [crossings $times $values $half fall]]
+        dict for {cycle list} [events_by_cycle $edges $all] {
+            if {[llength $list] > 1} {
+                incr errors
+            }
+        }
+    }
+    return $errors
 }
 
 # time from each event to the PRE_N fall of its own cycle
@@ -285,8 +305,9 @@ proc readcheck::timing_figures {wave edges vdd} {
         sa_reset_pre_ps [expr {1e12 * [least $sa_reset sa_reset_pre_ps]}]]
 }
 
-# bit 0 of the word read in the SAE rise's cycle is compared with the
-# previous read's, and only reads that follow the opposite bit count.
+# Each bit of the word read in the SAE rise's cycle is compared with the
+# same bit of the previous read, and only bits that follow the opposite
+# value count.
 proc readcheck::sense_figure {wave edges expect vdd} {
     set half [expr {$vdd / 2.0}]
     set times [dict get $wave time]
@@ -302,15 +323,18 @@ proc readcheck::sense_figure {wave edges expect vdd} {
             set previous {}
             continue
         }
-        set bit [expr {[scan [dict get $values $cycle] %x] & 1}]
-        set differential [expr {[sample $times [dict get $wave dl0] $time] - [sample $times [dict get $wave dlb0] $time]}]
-        if {!$bit} {
-            set differential [expr {-$differential}]
+        set word [scan [dict get $values $cycle] %x]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set value [expr {($word >> $bit) & 1}]
+            set differential [expr {[sample $times [dict get $wave dl$bit] $time] - [sample $times [dict get $wave dlb$bit] $time]}]
+            if {!$value} {
+                set differential [expr {-$differential}]
+            }
+            if {$previous ne "" && (($previous >> $bit) & 1) != $value} {
+                lappend differentials $differential
+            }
         }
-        if {$previous ne "" && $previous != $bit} {
-            lappend differentials $differential
-        }
-        set previous $bit
+        set previous $word
     }
     return [expr {1e3 * [least $differentials sa_diff_mv]}]
 }
@@ -327,7 +351,9 @@ proc readcheck::check {wave_path expect_path vdd} {
     }
 
     lassign [q_figures $wave $edges $expect $vdd] errors margin
-    set figures [dict create bit_errors $errors q_margin_mv $margin]
+    set crossing_errors [crossing_errors $wave $edges $vdd]
+    set figures [dict create bit_errors [expr {$errors + $crossing_errors}] q_margin_mv $margin \
+        q_crossing_errors $crossing_errors]
     set figures [dict merge $figures [timing_figures $wave $edges $vdd]]
     dict set figures sa_diff_mv [sense_figure $wave $edges $expect $vdd]
     return $figures
@@ -339,7 +365,7 @@ proc readcheck::main {arguments} {
     }
     set figures [check {*}$arguments]
     dict for {name value} $figures {
-        if {$name eq "bit_errors"} {
+        if {$name in {bit_errors q_crossing_errors}} {
             puts "$name = $value"
         } else {
             puts [format "%s = %.2f" $name $value]

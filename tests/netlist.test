@@ -155,6 +155,37 @@ test extra-port {a port in the order but not in the netlist fails} -body {
     netlist_text "$header sg13g2_inv_1 i (.A(EN), .Y(Y));\nendmodule\n" "clk rst_n en a0 a1 y q0 q1 oe"
 } -result "failed: netlist: port oe is not in [file join [temporaryDirectory] case.v]"
 
+# open outputs of the flow's clock-tree loads
+set kit_verilog [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
+
+proc netlist_outputs {text} {
+    global kit kit_verilog small_ports
+    set input [makeFile $text case.v]
+    set output [makeFile {} case.sp]
+    return [netlist -ports $small_ports -outputs $kit_verilog $input $kit $output]
+}
+
+test open-output {an output the kit declares may be left out and gets its own node} -body {
+    netlist_outputs "$header sg13g2_inv_2 load (.A(CLK));\n sg13g2_buf_2 loadb (.A(EN), .X());\n sg13g2_inv_1 i (.A(A\[0\]), .Y(Y));\n sg13g2_inv_1 j (.A(A\[1\]), .Y(Q\[0\]));\n sg13g2_inv_1 k (.A(RST_N), .Y(Q\[1\]));\nendmodule\n"
+    lrange [split [read_file [file join [temporaryDirectory] case.sp]] "\n"] 1 2
+} -result [list "xload open_load_y clk vdd vss sg13g2_inv_2" "xloadb open_loadb_x en vdd vss sg13g2_buf_2"]
+
+test open-input {an input left out still fails with the kit's outputs known} -body {
+    netlist_outputs "$header sg13g2_a21oi_1 g (.A1(EN), .A2(CLK), .Y(Y));\nendmodule\n"
+} -result "failed: netlist: line 8: pin B1 of g (sg13g2_a21oi_1) is left unconnected"
+
+test open-input-empty {an empty input connection still fails with the kit's outputs known} -body {
+    netlist_outputs "$header sg13g2_a21oi_1 g (.A1(EN), .A2(CLK), .B1(), .Y(Y));\nendmodule\n"
+} -result "failed: netlist: line 8: pin B1 of g is left unconnected"
+
+test outputs-missing {a missing kit Verilog file fails} -body {
+    netlist -outputs [file join [temporaryDirectory] nokit.v] [file join $cases netlist_small.v] $kit [makeFile {} small.sp]
+} -match glob -result "failed: netlist: cannot read *nokit.v"
+
+test unknown-option {an unknown option fails} -body {
+    netlist -inputs $kit_verilog [file join $cases netlist_small.v] $kit [makeFile {} small.sp]
+} -result "failed: netlist: unknown option -inputs"
+
 test arguments {a missing argument fails} -body {
     netlist [file join $cases netlist_small.v] $kit
 } -match glob -result "failed: netlist: usage: *"

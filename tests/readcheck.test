@@ -96,14 +96,19 @@ proc build_signals {timing qlevels} {
     set wlany {0 0}
     set sae {0 0}
     set saany {0 0}
-    set dl0 [list 0 $vdd]
-    set dlb0 [list 0 $vdd]
-    set read_bits {1 0 2 1 3 0}
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set lines dl$bit [list 0 $vdd]
+        dict set lines dlb$bit [list 0 $vdd]
+    }
+    set read_words {1 0xA 2 0x5 3 0xA}
     dict for {cycle entry} $timing {
         set start [lindex $edge_times $cycle]
         set at [dict create]
         dict for {key offset} $entry {
-            dict set at $key [expr {$start + $offset}]
+            if {$key ne "sa_diff_bits"} {
+                dict set at $key [expr {$start + $offset}]
+            }
         }
         set rise [dict get $at pre_rise]
         set fall [dict get $at pre_fall]
@@ -117,21 +122,26 @@ proc build_signals {timing qlevels} {
         # four outputs high, then back to 50 mV exactly at sa_back
         set back [dict get $at sa_back]
         lappend saany [expr {$rise + 0.05}] 0 [expr {$rise + 0.10}] [expr {4 * $vdd}] $fall [expr {4 * $vdd}] $back 0.05 [expr {$back + 0.05}] 0
-        # dl develops toward the stored bit, widest at the SAE rise
-        set swing [dict get $entry sa_diff]
+        # each bit's data lines develop toward the stored bit, widest at the SAE rise
         set develop [expr {$start + 0.6}]
         set reset [expr {$start + 2.2}]
-        if {[dict get $read_bits $cycle]} {
-            set low dlb0
-        } else {
-            set low dl0
-        }
-        foreach line {dl0 dlb0} {
-            set target [expr {$line eq $low ? $vdd - $swing : $vdd}]
-            lappend $line $develop $vdd [dict get $at sae_rise] $target $reset $vdd
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set swing [dict get $entry sa_diff]
+            if {[dict exists $entry sa_diff_bits]} {
+                set swing [lindex [dict get $entry sa_diff_bits] $bit]
+            }
+            if {([dict get $read_words $cycle] >> $bit) & 1} {
+                set low dlb$bit
+            } else {
+                set low dl$bit
+            }
+            foreach line [list dl$bit dlb$bit] {
+                set target [expr {$line eq $low ? $vdd - $swing : $vdd}]
+                dict lappend lines $line $develop $vdd [dict get $at sae_rise] $target $reset $vdd
+            }
         }
     }
-    set signals [dict create clk $clk pre_n $pre_n wlany $wlany sae $sae saany $saany dl0 $dl0 dlb0 $dlb0]
+    set signals [dict merge [dict create clk $clk pre_n $pre_n wlany $wlany sae $sae saany $saany] $lines]
     for {set bit 0} {$bit < 4} {incr bit} {
         set points {0 0.6}
         dict for {cycle levels} $qlevels {
@@ -196,7 +206,7 @@ test known-1.8 {command line prints each figure once} -body {
     run_case known $base_timing $base_q $base_expect
     lassign [cli [file join $cases known.txt] [file join $cases known.expect] $vdd] status output
     list $status [llength [regexp -all -inline -line {^\w+ = \S+$} $output]] [regexp -line {^sa_diff_mv = 200.00$} $output]
-} -result {0 7 1}
+} -result {0 8 1}
 
 # planted faults
 
@@ -279,6 +289,52 @@ foreach {number cycle levels least} {10 2 {0.10 1.10 0.28 1.10} 320.00 11 4 {0.1
     } -result $least
 }
 
+# every bit's differential counts, in both orders
+foreach {number bits2 bits3} {12 {0.20 0.20 0.09 0.20} {0.20 0.15 0.20 0.20} 13 {0.20 0.20 0.15 0.20} {0.20 0.09 0.20 0.20}} {
+    test worst-3.$number "sa_diff_mv least of all four bits, case $number" -body {
+        set timing [dict replace $base_timing \
+            2 [list pre_rise 0.30 wl_rise 0.50 wl_fall 1.75 sae_rise 1.80 pre_fall 2.00 sae_fall 2.60 sa_back 2.70 sa_diff 0.20 sa_diff_bits $bits2] \
+            3 [list pre_rise 0.30 wl_rise 0.50 wl_fall 1.75 sae_rise 1.80 pre_fall 2.00 sae_fall 2.60 sa_back 2.70 sa_diff 0.20 sa_diff_bits $bits3]]
+        figure [run_case worst_sa_bits_$number $timing $base_q $base_expect] sa_diff_mv
+    } -result 90.00
+}
+
+# crossings of VDD/2 within one cycle
+
+proc run_signals {name signals expect} {
+    global vdd
+    set wave [write_wave $name.txt $signals 26]
+    set expect_path [write_text $name.expect $expect]
+    return [readcheck::check $wave $expect_path $vdd]
+}
+
+test crossing-6.1 {q held from a preset level through the z cycles and read once is clean} -body {
+    set signals [build_signals $base_timing $base_q]
+    dict set signals q0 {0 1.20 10.0 1.20 10.2 0.10 14.0 0.10 14.2 1.10 18.0 1.10 18.2 0.10}
+    set figures [run_signals preset_high $signals $base_expect]
+    list [dict get $figures bit_errors] [dict get $figures q_crossing_errors]
+} -result {0 0}
+
+test crossing-6.2 {a first read that crosses three times before it settles is one error} -body {
+    set signals [build_signals $base_timing $base_q]
+    dict set signals q0 {0 1.20 10.0 1.20 10.1 0.40 10.2 0.80 10.3 0.30 10.4 0.10 14.0 0.10 14.2 1.10 18.0 1.10 18.2 0.10}
+    set figures [run_signals first_read_glitch $signals $base_expect]
+    list [dict get $figures bit_errors] [dict get $figures q_crossing_errors]
+} -result {1 1}
+
+test crossing-6.3 {a glitch across VDD/2 in a cycle that holds q is one error} -body {
+    set signals [build_signals $base_timing $base_q]
+    dict set signals q3 {0 0.60 10.0 0.60 10.2 1.10 14.0 1.10 14.2 0.10 18.0 0.10 18.2 1.10 21.0 1.10 21.1 0.30 21.2 1.10}
+    set figures [run_signals hold_glitch $signals "$base_expect\n4 A\n"]
+    list [dict get $figures bit_errors] [dict get $figures q_crossing_errors]
+} -result {1 1}
+
+test crossing-6.4 {a bit that leaves its preset level in a z cycle is an error} -body {
+    set signals [build_signals $base_timing $base_q]
+    dict set signals q2 {0 1.20 5.0 1.20 6.0 0.80 10.0 0.80 10.2 0.10 14.0 0.10 14.2 1.10 18.0 1.10 18.2 0.10}
+    dict get [run_signals drift_z $signals $base_expect] bit_errors
+} -result 1
+
 # missing and garbled input
 
 test input-4.1 {missing waveform file} -body {
@@ -299,16 +355,16 @@ test input-4.3 {a word in the waveform} -body {
     cli $path [file join $cases known.expect] 1.2
 } -result {1 *not a number*} -match glob
 
-test input-4.4 {twenty columns instead of twenty-two} -body {
+test input-4.4 {thirty-two columns instead of thirty-four} -body {
     set channel [open [file join $cases known.txt] r]
     set lines {}
     foreach line [split [string trim [read $channel]] \n] {
-        lappend lines [join [lrange $line 0 19]]
+        lappend lines [join [lrange $line 0 31]]
     }
     close $channel
     set path [write_text columns.txt [join $lines \n]]
     cli $path [file join $cases known.expect] 1.2
-} -result {1 *columns, expected 22*} -match glob
+} -result {1 *columns, expected 34*} -match glob
 
 test input-4.5 {empty waveform file} -body {
     lindex [cli [write_text empty.txt ""] [file join $cases known.expect] 1.2] 0
@@ -347,7 +403,7 @@ test input-4.11 {a header line of vector names is skipped} -body {
     set channel [open [file join $cases known.txt] r]
     set text [read $channel]
     close $channel
-    set path [write_text header.txt "time v(clk) time v(pre_n) time wlany time v(sae) time saany time v(q0) time v(q1) time v(q2) time v(q3) time v(dl0) time v(dlb0)\n$text"]
+    set path [write_text header.txt "time v(clk) time v(pre_n) time wlany time v(sae) time saany time v(q0) time v(q1) time v(q2) time v(q3) time v(dl0) time v(dlb0) time v(dl1) time v(dlb1) time v(dl2) time v(dlb2) time v(dl3) time v(dlb3)\n$text"]
     lassign [cli $path [file join $cases known.expect] 1.2] status output
     list $status [regexp -line {^pre_wl_ps = 200.00$} $output]
 } -result {0 1}
