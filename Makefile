@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test clean
+.PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test results clean
 
 all: readback
 
@@ -201,6 +201,13 @@ plots-test:
 	@if gnuplot -e "table='tests/cases/strike_timeline_garbled.txt'; output='build/plots/strike_timeline_garbled.png'" doc/plots/strike_timeline.gp 2>/dev/null; then \
 	    echo "plots-test: the garbled strike table was plotted"; exit 1; fi
 	@echo "plots-test: strike timeline drawn from tests/cases/strike_timeline.txt, garbled table refused"
+
+# results table of a signoff run, named by RUN (RUN="CI run of 4766314")
+REPORTS ?= build/signoff/vouchram/report.json build/signoff/readpath/report.json
+RUN ?=
+
+results:
+	tclsh scripts/results.tcl doc/results.rst "$(RUN)" $(REPORTS)
 
 clean:
 	rm -rf build
