@@ -37,31 +37,9 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. A worst figure names its corner. doc/datasheet.rst gives every row at every corner. After 57b0fb2, commit b158324 mended the strike bench's settle figure for a DICE that never leaves its word, and the rest changes documents, plots and signoff/pending. A second CI run, of commit 4766314, gave the same figures (the mended latch settle figure included) in 1,805 s (30.1 minutes) and 207.4 core-minutes, over the 200 allowed, so the CPU total stands in signoff/pending as ci-time.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. After 57b0fb2, commit b158324 mended the strike bench's settle figure for a DICE that never leaves its word, and the rest changes documents, plots and signoff/pending. A second CI run, of commit 4766314, gave the same figures (the mended latch settle figure included) in 1,805 s (30.1 minutes) and 207.4 core-minutes, over the 200 allowed, so the CPU total stands in signoff/pending as ci-time.
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| readback_typical | 0 bit errors | 0 at tt_1p20V_27C | extracted read path | met |
-| readback | 0 bit errors at every corner | 0 at all five corners | extracted read path | met |
-| strike (100 fC) | 0 upsets | 0 at all five corners, 328 strikes each, sense-amplifier latch nodes included | extracted read path | met |
-| strike_200fc (stretch) | 0 upsets | 4 at sf (strikes on the A and B outputs at their 90% point, both reads), 0 at tt, ss, ff and fs | extracted read path | stretch, unmet |
-| access_time | 4.0 ns at ss, 1.08 V, 125 C | 3.25 ns, CLK high 2.0 ns, CLK fall to SAE 0.63 ns | extracted read path | met |
-| hardening_penalty | 200 ps at every corner | 147.9 ps at ss, 127.9 at sf, 93.4 at tt, 87.4 at fs, 64.5 at ff | extracted read path | met |
-| offset_sa_a | 15 mV sigma | 7.9 mV, 50 samples at tt | schematic | met |
-| offset_sa_b | 15 mV sigma | 7.3 mV, 50 samples at tt | schematic | met |
-| read_energy | 1.2 pJ at tt | 2.32 pJ (read paths 1.25, data-line precharge 0.32, SAE 0.20, row decoder 0.18, PRE_N 0.11, array 0.09, CS 0.08, the rest 0.09) | extracted read path | missed, out of reach, in signoff/pending |
-| standby_leakage | 0.5 uA at tt, 27 C | 0.048 uA | extracted read path | met |
-| standby_leakage_hot (stretch) | 5 uA at ff, 1.32 V, 125 C | 7.94 uA | extracted read path | stretch, unmet |
-| pair_spacing | at least 4 um | 14.5 um (inner pull-up nodes of C1a and C1b) | layout | met |
-| model_access | 10% at tt, ss and ff | 2.87% at ss, 2.43% at tt, 1.42% at ff (model 3.158 ns against 3.251 ns at ss) | model against extracted read path | met |
-| sequencer_bench | 0 failures | 0 in 63,455 checks | Icarus, RTL and model | met |
-| sequencer_reset | 0 unknown outputs | 0 in 1,156 checks | Icarus, RTL and mapped netlist | met |
-| sequencer_routing | 0 violations | 0 | OpenROAD flow | met |
-| sequencer setup slack, slow and fast | at least 0 ns | 0.748 ns and 1.069 ns | OpenROAD flow, 5% derate | met |
-| sequencer hold slack, slow and fast | at least 0 ns | 0.127 ns and 0.022 ns | OpenROAD flow, 5% derate | met |
-| strike_ports_cold (the project's row) | 0 upsets | 0 in 164 strikes on atb and btb, ss_1p08V_125C at -40 C | extracted read path | met |
-| sense_margin (the project's row) | at least 150 mV | 231 mV at ss, 275 at sf, 441 at tt, 633 at fs, 927 at ff | extracted read path | met |
-| hardening_penalty, drawn read path alone (signoff/readpath.toml) | 200 ps at tt, ss and ff | 147.9 ps at ss, 93.4 at tt, 64.5 at ff; DRC 0 errors, LVS match of 104 devices and 7 ports, 1,181.2 um2 | extracted | SIGNOFF PASS |
+doc/results.rst holds the results table of the CI run of 4766314: every row of the specification at every corner with its limit, margin and source, the planted faults and the other checks of both configurations. `make results REPORTS="..." RUN="..."` writes it from signoff's reports of a run, and doc/datasheet.rst includes it.
 
 The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. It strikes the four latch nodes of the two sense amplifiers at their output's 90% point, 75 ps and 150 ps after it and 300 ps before SAE falls. In the same run a strike delayed a read by at most 515 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). After a latch-node strike the DICE held its word again at least 0.92 ns before the next rising edge (ss, CI run of 4766314; the run of 57b0fb2 printed -5,449 ps there, a fault of that figure described in doc/failures.rst). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback's edge-order margins are at least 103 ps (WL fall to PRE_N fall at ff) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 121 mV (ss), under the architecture's 150 mV budget (listed in signoff/pending), and 15 times the sense amplifiers' offset sigma. All four planted faults were caught: narrow DICE ports (penalty 865 ps at ss), a redundant pair drawn close (1.11 um), SAE firing on writes (3,804 failures of the sequencer bench) and a long bit-cell access device (sense margin 75 mV at ss). The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The Tcl tests give 210 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
 
