@@ -421,3 +421,8 @@ Stretch strike at 200 fC on the sense-amplifier outputs at sf
 
 In the CI run of commit 57b0fb2 the stretch row strike_200fc gave 4 upsets at sf_1p08V_m40C: the strikes on the A and B outputs (at and bt) at their 90% point, in both reads. Q did not cross in either read, so the bench counted a stale word. The likely cause is that a 200 fC strike holds the struck output low past the end of the SAE pulse at sf, so its port never writes and the DICE keeps the old word; the waveforms were not opened to confirm it. The 100 fC row holds at every corner. The stretch row gates nothing and stays unmet.
 
+
+Hand-kept copies of the results table
+-------------------------------------
+
+README.md and doc/datasheet.rst each carried a typed copy of the results table, and the copies drifted. The README's row for the drawn read path alone (signoff/readpath.toml) gave 93.4, 147.9 and 64.5 ps at tt, ss and ff, the same figures as the macro configuration's penalty row at those corners. The report of signoff/readpath.toml in the CI run of 4766314 gives 93.357, 148.063 and 64.862 ps (extracted layout, Gear's method, where the macro configuration integrates with the trapezoidal rule). The table is now doc/results.rst, written by scripts/results.tcl from signoff's report.json and spec/values.csv of a named run, and the datasheet includes it. The generator stops on a report whose figure, limits or pass status disagree with its values or its configuration.
