@@ -65,7 +65,7 @@ proc results::spec_rows {root path} {
             if {[dict size $row]} {
                 lappend rows $row
             }
-            set row [expr {$table eq "spec" ? [dict create line $number] : {}}]
+            set row [expr {$table eq "spec" ? [dict create where "the \[\[spec\]\] row at line $number of '$path'"] : {}}]
             continue
         }
         if {[regexp {^\[\s*([\w.-]+)\s*\]\s*(?:#.*)?$} $line -> table]} {
@@ -90,11 +90,11 @@ proc results::spec_rows {root path} {
     }
 
     foreach row $rows {
-        set where "the \[\[spec\]\] row at line [dict get $row line] of '$path'"
+        set where [dict get $row where]
         if {![dict exists $row name] || ![dict exists $row figure]} {
             error "$where has no name or no figure"
         }
-        if {![regexp {^([^.]+)\.(.+)$} [dict get $row figure] -> bench quantity]} {
+        if {![regexp {^[^.]+\..+$} [dict get $row figure]]} {
             error "$where writes its figure as '[dict get $row figure]', not as BENCH.NAME"
         }
         foreach bar {min max} {
@@ -102,8 +102,8 @@ proc results::spec_rows {root path} {
                 error "$where has a $bar that is no number"
             }
         }
-        if {![dict exists $row min] && ![dict exists $row max] && ![string is true -strict [dict_or $row stretch false]]} {
-            error "$where has neither min nor max"
+        if {![limited $row] && ![string is true -strict [dict_or $row stretch false]]} {
+            error "$where has neither min nor max, and is no stretch row"
         }
     }
     return $rows
@@ -169,6 +169,10 @@ proc results::read_values {path} {
 
 # limits and margins, as signoff takes them
 
+proc results::limited {row} {
+    return [expr {[dict exists $row min] || [dict exists $row max]}]
+}
+
 proc results::margin {row value} {
     set margins {}
     if {[dict exists $row min]} {
@@ -178,7 +182,7 @@ proc results::margin {row value} {
         lappend margins [expr {[dict get $row max] - $value}]
     }
     if {![llength $margins]} {
-        error "row [dict get $row name] has no limit"
+        return 0.0
     }
     return [tcl::mathfunc::min {*}$margins]
 }
@@ -199,6 +203,9 @@ proc results::limit_text {row} {
         if {[dict exists $row $bar]} {
             lappend parts "$word [with_unit [dict get $row $bar] $unit]"
         }
+    }
+    if {![llength $parts]} {
+        return "no limit"
     }
     return [join $parts ", "]
 }
@@ -254,6 +261,20 @@ proc results::load {path} {
     }
     set notes [dict get $report checks spec notes]
 
+    # a report of another configuration has rows that this one lacks
+    set row_names [lmap row $rows {dict get $row name}]
+    foreach key [dict keys [dict get $report figures] spec.*] {
+        regexp {^spec\.(.*?)(?:\.schematic)?$} $key -> row_name
+        if {$row_name ni $row_names} {
+            error "report '$path' has the figure $key, but '$config' has no row $row_name"
+        }
+    }
+    foreach row_name [dict keys $values] {
+        if {$row_name ni $row_names} {
+            error "'$values_path' has values of $row_name, but '$config' has no such row"
+        }
+    }
+
     set results {}
     foreach row $rows {
         set row_name [dict get $row name]
@@ -304,7 +325,8 @@ proc results::load {path} {
             if {[llength $stretch_notes] != 1 || ![regexp {^stretch row [^,]+, ([^:]+): (.*)$} [lindex $stretch_notes 0] -> status text]} {
                 error "$where is a stretch row in the configuration, but the report has no note of it"
             }
-            if {[string match "met*" $status] != ($missed == 0)} {
+            set expected [expr {![limited $row] ? "measured" : $missed ? "missed" : "met"}]
+            if {![string match "$expected*" $status]} {
                 error "$where is '$status' in the report, but $missed corners of '$values_path' miss it"
             }
             check_limits $row $text $where
@@ -350,13 +372,14 @@ proc results::load {path} {
             corners [lmap corner $corners {
                 set value [dict get $corner value]
                 set margin [margin $row $value]
+                set word [expr {![limited $row] ? "measured" : $margin >= 0 ? "met" : "missed"}]
                 dict create where [dict get $corner where] figure [with_unit $value $unit] \
-                    margin [with_unit $margin $unit] status [join [list [expr {$margin >= 0 ? "met" : "missed"}] {*}$marks] ", "]
+                    margin [expr {[limited $row] ? [with_unit $margin $unit] : "no limit"}] \
+                    status [join [list $word {*}$marks] ", "]
             }]]
     }
 
     # every spec item that is no row goes with the other checks
-    set row_names [lmap row $rows {dict get $row name}]
     set checks {}
     set idle {}
     dict for {check entry} [dict get $report checks] {

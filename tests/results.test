@@ -80,6 +80,21 @@ test rows-1.7 {an extracted layout is taken from the report, not from the bench 
     line_of $readpath hardening_penalty {ss_1p08V_125C cq=2e-14}
 } -result {{148.06 ps} {at most 200 ps} {51.937 ps} {extracted layout} met}
 
+test rows-1.8 {a stretch row with no limit is measured, with no margin} -body {
+    set report [make_run measured vouchram results_vouchram.json results_vouchram.csv results_vouchram.toml results_vouchram.limits.toml]
+    set tree [file dirname [file dirname [file dirname [file dirname $report]]]]
+    # signoff takes the first value as the figure of a row with no limit
+    foreach {path changes} [list \
+            $report {"missed on the schematic: 4 (at most 0)" "measured on the schematic: 0 (no limit)" "\"spec.strike_200fc\": 4.0" "\"spec.strike_200fc\": 0.0"} \
+            [file join $tree signoff vouchram.limits.toml] {"figure = \"strike.upsets\"\nmax = 0" "figure = \"strike.upsets\""}] {
+        set text [read_text $path "case"]
+        set channel [open $path w]
+        puts -nonewline $channel [string map $changes $text]
+        close $channel
+    }
+    line_of $report strike_200fc {sf_1p08V_m40C cq=2e-14 qstrike=2e-13}
+} -result {4 {no limit} {no limit} {one bit, read path extracted} {measured, stretch}}
+
 # faults and other checks
 
 test faults-2.1 {faults are caught or not caught as the report says} -body {
@@ -151,6 +166,11 @@ test fail-4.7 {values whose worst is not the report's figure fail} -body {
     puts $channel "hardening_penalty,ff_1p32V_m40C cq=2e-14,250.0,ps,layout"
     close $channel
     list [catch {results::load $report} message] [string match "*has the figure 148.063, but the worst of * is 250.0" $message]
+} -result {1 1}
+
+test fail-4.8 {a report with a row that its configuration lacks fails} -body {
+    set report [make_run other_configuration vouchram results_vouchram.json results_vouchram.csv results_readpath.toml]
+    list [catch {results::load $report} message] [string match "report '*' has the figure spec.strike_200fc, but '*vouchram.toml' has no row strike_200fc" $message]
 } -result {1 1}
 
 file delete -force $cases
