@@ -82,5 +82,5 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 | bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, the SystemVerilog benches around the model, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
 | scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the model bench, the raw-file reader, the netlister and the generators, each tested with tcltest in tests/ |
 | signoff/ | the two configurations (vouchram.toml for the macro, readpath.toml for the drawn read path), the copies of the locked limits and the pending list |
-| doc/ | the datasheet, design review table, failure notes, model record, crossings and mismatch, strike sweeps, run-time record, plots (gnuplot scripts in doc/plots/) and the layout picture |
+| doc/ | the datasheet, the results table written by `make results`, design review table, failure notes, model record, crossings and mismatch, strike sweeps, run-time record, plots (gnuplot scripts in doc/plots/) and the layout picture |
 | tests/ | tcltest files, tests/cases/, and the planted faults in tests/faults/ |
