@@ -138,9 +138,11 @@ crossings: build
 	-signoff sim -j $(JOBS) bench/crossings.toml strike --at qstrike=1e-13 --corner $(CROSSINGS) --out build/crossings_strike
 	-signoff sim -j $(JOBS) bench/crossings.toml offset --samples 20 --corner $(CROSSINGS) --out build/crossings_offset
 
+MISMATCH_STRIKE_CORNERS ?= tt_1p20V_27C,ss_1p08V_125C,sf_1p08V_m40C
+
 mismatch: build
 	signoff sim -j $(JOBS) bench/mismatch.toml penalty --corner tt_1p20V_27C,ss_1p08V_125C --out build/mismatch_penalty
-	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C,ss_1p08V_125C --at qstrike=1e-13 --out build/mismatch_strike
+	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner $(MISMATCH_STRIKE_CORNERS) --at qstrike=1e-13 --out build/mismatch_strike
 
 strike-sweep-transistor: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
