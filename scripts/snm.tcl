@@ -3,6 +3,7 @@ source [file join [file dirname [info script]] textfile.tcl]
 
 namespace eval snm {
     variable least_points 20
+    variable least_lobe 1e-6
 }
 
 # a transfer curve of one half-cell, as wrdata writes it: input and output a line
@@ -83,6 +84,7 @@ proc snm::x_at {curve t} {
 # on one line of slope 1, and its side is their distance in x. Between the
 # curves' points that distance is linear in t, so its extremes lie on them.
 proc snm::lobes {points0 points1} {
+    variable least_lobe
     set curve0 [place $points0 0]
     set curve1 [place $points1 1]
     set low [expr {max([lindex $curve0 0], [lindex $curve1 0])}]
@@ -97,10 +99,11 @@ proc snm::lobes {points0 points1} {
         }
     }
 
-    # upper lobe: q low and qb high, where half 1 lies right of half 0
-    set upper 0.0
+    # upper lobe: q low and qb high, where half 1 lies right of half 0.
+    # A lobe under a microvolt is rounding, not a lobe.
+    set upper $least_lobe
     set upper_t {}
-    set lower 0.0
+    set lower $least_lobe
     set lower_t {}
     foreach t [lsort -real -unique $ts] {
         set side [expr {[x_at $curve1 $t] - [x_at $curve0 $t]}]
