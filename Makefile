@@ -6,7 +6,7 @@ PATTERNS := readback access energy leakage
 GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
-.PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test clean
+.PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch cell-mismatch strike-sweep strike-sweep-transistor plots plots-test clean
 
 all: readback
 
@@ -136,6 +136,14 @@ crossings: build
 mismatch: build
 	signoff sim -j $(JOBS) bench/mismatch.toml penalty --corner tt_1p20V_27C,ss_1p08V_125C --out build/mismatch_penalty
 	signoff sim -j $(JOBS) bench/mismatch.toml strike --samples 10 --corner tt_1p20V_27C,ss_1p08V_125C --at qstrike=1e-13 --out build/mismatch_strike
+
+# bit-cell margins at the corners of their rows, nominal and with 100 samples
+CELL_CORNERS := fs_1p32V_125C,ff_1p32V_m40C,sf_1p08V_m40C,ss_1p08V_125C
+
+cell-mismatch:
+	signoff sim -j $(JOBS) signoff/vouchram.toml cell --samples 0 --corner $(CELL_CORNERS) --out build/cell_nominal
+	signoff sim -j $(JOBS) signoff/vouchram.toml cell --samples 100 --out build/cell_mismatch
+	cat build/cell_mismatch/spec/values.csv
 
 strike-sweep-transistor: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep
