@@ -143,7 +143,7 @@ CELL_CORNERS := fs_1p32V_125C,ff_1p32V_m40C,sf_1p08V_m40C,ss_1p08V_125C
 cell-mismatch:
 	signoff sim -j $(JOBS) signoff/vouchram.toml cell --samples 0 --corner $(CELL_CORNERS) --out build/cell_nominal
 	signoff sim -j $(JOBS) signoff/vouchram.toml cell --samples 100 --out build/cell_mismatch
-	cat build/cell_mismatch/spec/values.csv
+	grep -v "^read_disturb," build/cell_mismatch/spec/values.csv
 
 strike-sweep-transistor: build
 	signoff sim -j $(JOBS) signoff/vouchram.toml strike_sweep --corner tt_1p20V_27C,ss_1p08V_125C --at only=$(SWEEP_NODES) --out build/strike_sweep

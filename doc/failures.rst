@@ -421,3 +421,18 @@ Stretch strike at 200 fC on the sense-amplifier outputs at sf
 
 In the CI run of commit 57b0fb2 the stretch row strike_200fc gave 4 upsets at sf_1p08V_m40C: the strikes on the A and B outputs (at and bt) at their 90% point, in both reads. Q did not cross in either read, so the bench counted a stale word. The likely cause is that a 200 fC strike holds the struck output low past the end of the SAE pulse at sf, so its port never writes and the DICE keeps the old word; the waveforms were not opened to confirm it. The 100 fC row holds at every corner. The stretch row gates nothing and stays unmet.
 
+
+Write margin read low from a ramp
+---------------------------------
+
+The first cell bench took the write margin from a transient in which BL fell from VDD to 0 in 20 ns, as the bit-line voltage at which Q and QB crossed. It read 356 mV at tt_1p20V_27C, an 80 ns ramp read 370 mV, and a DC sweep of the same cell reads 378 mV. Near its trip point the cell leaves the stored state slowly, so the bit line runs on past the trip before the nodes cross, and a slower ramp only shrinks the error. The bench now sweeps BL in DC from the stored state, with a node set for the first point, so each point starts from the last one and the flip lands within one 1.1 to 1.3 mV step.
+
+Braces inside a table source
+----------------------------
+
+A voltage-controlled source written as ``table {v(step)} = (0, {vdd}) ...`` stopped ngspice with "Missing token", because the parameter braces inside the pairs are taken apart with the expression's own. The tables of the cell bench now run from 0 to 1, and a second source scales them by ``{vdd}``.
+
+A closed lobe measured as zero
+------------------------------
+
+The first snm.tcl printed read_snm_mv = 0.00 for a butterfly whose lower lobe has no height, because rounding left the two curves 1e-17 V apart along some lines of slope 1 and that counted as a lobe. A lobe must now exceed 1 uV, so such a curve gives no figure and the run fails.
