@@ -123,7 +123,7 @@ Every figure below comes from the schematic cell. The nominal and 100-sample fig
 
 The read-disturb case flipped no cell, nominal or in any of the 100 samples at fs_1p32V_125C. The least separation of Q and QB while the word line was high was 1,119.8 mV nominal and 1,093.3 mV over the 100 samples, so the floating bit line disturbs the cell far less than the bit lines held at VDD of the noise-margin case.
 
-The sigma of the 25 samples is larger than that of the 100 for the write margin (24.6 mV against 22.2 mV at sf), so the rows' figure lies below the 100-sample one there. At tt_1p20V_27C the nominal cell gives a read margin of 234.8 mV and a write margin of 377.6 mV (signoff sim of the cell bench on the same tree).
+The sigma of the 25 samples is larger than that of the 100 for the write margin (24.6 mV against 22.2 mV at sf), so the rows' figure lies below the 100-sample one there. At tt_1p20V_27C the nominal cell gives a read margin of 234.8 mV and a write margin of 377.6 mV (signoff sim of the cell bench at commit a9e6753).
 
 Run time
 --------

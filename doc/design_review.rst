@@ -316,9 +316,9 @@ The built macro at commit 508b4bb was reviewed by running cases outside the proj
    * - R6
      - No bench measures the bit cell's read or write margin, with or without mismatch.
      - serious for a memory
-     - Not built yet: a cell bench with the project's own rows under mismatch.
-     - cell (not built yet)
-     - open
+     - A cell bench with the project's own rows read_snm, write_margin and read_disturb, each on 25 fixed-seed samples (doc/cell.rst).
+     - cell
+     - met on the schematic cell: read margin 135.3 mV and write margin 151.8 mV as mean less three sigma of 25 samples, at fs and sf (signoff sim at 869c375)
    * - R7
      - The transistor benches simulate the Yosys netlist of ctrl, not the flow's final netlist with its clock tree.
      - minor
