@@ -197,7 +197,14 @@ test input-3.10 {a cell that holds one state} -body {
     list $status $message
 } -result {1 {the curves do not form two lobes}}
 
-test input-3.11 {wrong argument count} -body {
+test input-3.11 {a lobe and the sliver past the only stable point} -body {
+    # half 1 never pulls QB below 0.7 V, so the cell holds only Q low, and the
+    # curves part again past that state, on the far side of the one lobe
+    set status [catch {margin {0 1.2 0.4 1.2 0.8 0.2 1.2 0.2} {0 1.2 0.8 0.7 1.2 0.7} 1.2} message]
+    list $status $message
+} -result {1 {the curves do not form two lobes}}
+
+test input-3.12 {wrong argument count} -body {
     lindex [cli [file join $cases good0.txt]] 0
 } -result 1
 
