@@ -50,21 +50,21 @@ proc snm::place {points half} {
         }
     }
     if {$half == 0} {
-        set expected $placed
+        set curve $placed
     } else {
-        set expected {}
+        set curve {}
         for {set i [expr {[llength $placed] - 2}]} {$i >= 0} {incr i -2} {
-            lappend expected [lindex $placed $i] [lindex $placed $i+1]
+            lappend curve [lindex $placed $i] [lindex $placed $i+1]
         }
     }
     set last -Inf
-    foreach {t x} $expected {
+    foreach {t x} $curve {
         if {$t <= $last} {
             error "the curve of half $half does not fall steadily as its input rises"
         }
         set last $t
     }
-    return $expected
+    return $curve
 }
 
 proc snm::x_at {curve t} {
@@ -116,6 +116,8 @@ proc snm::lobes {points0 points1} {
             set lower_t $t
         }
     }
+    # The lower lobe lies at the lower t. One found above the upper lobe is the
+    # sliver past the only stable point of a cell that holds one state.
     if {$upper_t eq "" || $lower_t eq "" || $lower_t >= $upper_t} {
         error "the curves do not form two lobes"
     }
