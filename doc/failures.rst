@@ -426,3 +426,18 @@ Hand-kept copies of the results table
 -------------------------------------
 
 README.md and doc/datasheet.rst each carried a typed copy of the results table, and the copies drifted. The README's row for the drawn read path alone (signoff/readpath.toml) gave 93.4, 147.9 and 64.5 ps at tt, ss and ff, the same figures as the macro configuration's penalty row at those corners. The report of signoff/readpath.toml in the CI run of 4766314 gives 93.357, 148.063 and 64.862 ps (extracted layout, Gear's method, where the macro configuration integrates with the trapezoidal rule). The table is now doc/results.rst, written by scripts/results.tcl from signoff's report.json and spec/values.csv of a named run, and the datasheet includes it. The generator stops on a report whose figure, limits or pass status disagree with its values or its configuration.
+
+Write margin read low from a ramp
+---------------------------------
+
+The first cell bench took the write margin from a transient in which BL fell from VDD to 0 in 20 ns, as the bit-line voltage at which Q and QB crossed. It read 356 mV at tt_1p20V_27C, an 80 ns ramp read 370 mV, and a DC sweep of the same cell reads 378 mV. Near its trip point the cell leaves the stored state slowly, so the bit line runs on past the trip before the nodes cross, and a slower ramp only shrinks the error. The bench now sweeps BL in DC from the stored state, with a node set for the first point, so each point starts from the last one and the flip lands within one 1.1 to 1.3 mV step.
+
+Braces inside a table source
+----------------------------
+
+A voltage-controlled source written as ``table {v(step)} = (0, {vdd}) ...`` stopped ngspice with "Missing token", because the parameter braces inside the pairs are taken apart with the expression's own. The tables of the cell bench now run from 0 to 1, and a second source scales them by ``{vdd}``.
+
+A closed lobe measured as zero
+------------------------------
+
+The first snm.tcl printed read_snm_mv = 0.00 for a butterfly whose lower lobe has no height, because rounding left the two curves 1e-17 V apart along some lines of slope 1 and that counted as a lobe. A lobe must now exceed 1 uV, so such a curve gives no figure and the run fails.
