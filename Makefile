@@ -3,7 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_VERILOG := $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 PATTERNS := readback access energy leakage
-GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp bench/readback.pat \
+GENERATED := spice/vouchram.sp bench/energy_top.sp spice/array.sp bench/array_preset.sp spice/rowdec.sp bench/readback.pat \
 	$(PATTERNS:%=bench/%_stim.sp) $(PATTERNS:%=bench/%.expect)
 
 .PHONY: all build layout layout-png wiring readback test tcltest logic seq-bench seq-reset seq-flow march model-params model-corners signoff crossings mismatch strike-sweep strike-sweep-transistor plots plots-test clean
@@ -30,6 +30,9 @@ spice/array.sp: scripts/gen_array.tcl scripts/generate.tcl
 
 bench/array_preset.sp: scripts/gen_array.tcl scripts/generate.tcl
 	tclsh scripts/gen_array.tcl -preset $@
+
+spice/rowdec.sp: scripts/gen_rowdec.tcl scripts/generate.tcl
+	tclsh scripts/gen_rowdec.tcl $@
 
 bench/readback.pat: scripts/patterns.tcl scripts/generate.tcl
 	tclsh scripts/patterns.tcl $@
