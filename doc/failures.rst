@@ -421,3 +421,8 @@ Stretch strike at 200 fC on the sense-amplifier outputs at sf
 
 In the CI run of commit 57b0fb2 the stretch row strike_200fc gave 4 upsets at sf_1p08V_m40C: the strikes on the A and B outputs (at and bt) at their 90% point, in both reads. Q did not cross in either read, so the bench counted a stale word. The likely cause is that a 200 fC strike holds the struck output low past the end of the SAE pulse at sf, so its port never writes and the DICE keeps the old word; the waveforms were not opened to confirm it. The 100 fC row holds at every corner. The stretch row gates nothing and stays unmet.
 
+
+Model bench runs left going
+---------------------------
+
+When a block bench of the model bench failed, the command exited with an error but left the access and energy benches it had started in the background running, each an ngspice run of a few minutes whose result nothing read. The background runs went through a shell whose process id was not kept, and nothing ended them on an error. The bench now keeps the process ids of each shell and of its ngspice, ends both when any step fails, and prints its figures only after every step has passed. Test stop-3 in tests/model.test plants a failing control deck behind a stand-in ngspice and checks that both background runs end.

@@ -5,6 +5,9 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
+    # background runs not yet finished
+    variable running {}
+
     # model parameter and the block-bench figure it takes
     variable parameters {
         T_PRE_OFF_NS t_pre_off_ns
@@ -90,20 +93,31 @@ proc model::write_file {path text} {
 # A run starts in the background and is read when it has ended, so the
 # transistor benches can run beside the block benches and the model.
 proc model::start {name bench directory {overrides {}}} {
+    variable running
     set deck [file join $directory $name.sp]
     write_file $deck [compose $bench $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $overrides]
     set log [file join $directory $name.log]
     set status [file join $directory $name.status]
-    file delete $status
-    exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $status &
-    return [list $name $log $status]
+    set pidfile [file join $directory $name.pid]
+    file delete $status $pidfile
+    set shell [exec sh -c {ngspice -b "$1" > "$2" 2>&1 & echo $! > "$4"; wait $!; echo $? > "$3"} \
+        sh $deck $log $status $pidfile &]
+    set run [list $name $log $status $pidfile $shell]
+    lappend running $run
+    return $run
+}
+
+proc model::ended {run} {
+    return [written [lindex $run 2]]
 }
 
 proc model::finish {run} {
+    variable running
     lassign $run name log status
-    while {![file exists $status] || [file size $status] == 0} {
+    while {![ended $run]} {
         after 500
     }
+    set running [lsearch -all -inline -exact -not $running $run]
     set code [string trim [read_text $status "exit status of $name"]]
     if {$code ne "0"} {
         error "ngspice failed on $name with exit status $code (see $log)"
@@ -113,6 +127,38 @@ proc model::finish {run} {
         error "ngspice reported an error on $name: $line"
     }
     return [figures $text]
+}
+
+proc model::written {path} {
+    return [expr {[file exists $path] && [file size $path] > 0}]
+}
+
+# Ends every run still going, its shell and then ngspice, by their process
+# ids. The shell goes first, so it reports no killed job. It writes the
+# ngspice id just after the start, so a run stopped at once is given up to
+# 5 s to write it.
+proc model::stop {} {
+    variable running
+    set stopped {}
+    foreach run $running {
+        lassign $run name log status pidfile shell
+        for {set wait 0} {$wait < 50 && ![ended $run] && ![written $pidfile]} {incr wait} {
+            after 100
+        }
+        if {[ended $run]} {
+            continue
+        }
+        catch {exec kill $shell}
+        if {[written $pidfile]} {
+            set ngspice [string trim [read_text $pidfile "process id of $name"]]
+            if {[string is integer -strict $ngspice] && $ngspice > 1} {
+                catch {exec kill $ngspice}
+            }
+        }
+        lappend stopped $name
+    }
+    set running {}
+    return $stopped
 }
 
 proc model::simulate {name bench directory {overrides {}}} {
@@ -226,26 +272,33 @@ proc model::main {} {
         require $energy read_pj "the energy bench"
     }
 
+    # figures printed together, so a failure on the way prints none
+    set report {}
     foreach {parameter figure} $model::parameters {
-        puts "$figure = [dict get $blocks $figure]"
+        lappend report "$figure = [dict get $blocks $figure]"
     }
     set model_ns [dict get $model_access model_access_ns]
     set transistor_ns [dict get $access tck_q_ns]
     set model_pj [dict get $model_energy model_read_pj]
-    puts "model_access_ns = $model_ns"
-    puts "transistor_access_ns = $transistor_ns"
-    puts "access_error_pct = [format %.2f [error_pct $model_ns $transistor_ns]]"
-    puts "model_read_pj = $model_pj"
+    lappend report "model_access_ns = $model_ns" \
+        "transistor_access_ns = $transistor_ns" \
+        "access_error_pct = [format %.2f [error_pct $model_ns $transistor_ns]]" \
+        "model_read_pj = $model_pj"
     if {$typical} {
         set transistor_pj [dict get $energy read_pj]
-        puts "transistor_read_pj = $transistor_pj"
-        puts "energy_error_pct = [format %.2f [error_pct $model_pj $transistor_pj]]"
+        lappend report "transistor_read_pj = $transistor_pj" \
+            "energy_error_pct = [format %.2f [error_pct $model_pj $transistor_pj]]"
     }
+    puts [join $report \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch model::main message]} {
+        set stopped [model::stop]
         puts stderr "model: $message"
+        if {[llength $stopped]} {
+            puts stderr "model: stopped the background runs [join $stopped {, }]"
+        }
         exit 1
     }
 }

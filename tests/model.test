@@ -120,4 +120,103 @@ test figure-3 {a missing log fails} -body {
     figure_of [file join $cases no_such.log] strike_delay_ps
 } -returnCodes error -match glob -result {run log*cannot be read}
 
+# background runs
+
+set scratch [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set work [file join $scratch model_test_[pid]]
+set run_directory [file join $work run]
+
+# A stand-in ngspice goes first on PATH. It fails at once on the control
+# deck and runs every other deck until it is killed.
+proc fake_ngspice {} {
+    global work run_directory env saved_env
+    set saved_env [array get env]
+    file mkdir [file join $work bin] $run_directory
+    set path [file join $work bin ngspice]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh"
+    puts $channel {case "$2" in}
+    puts $channel {*/control.sp) echo "Error: planted failure of the control deck"; exit 1 ;;}
+    puts $channel {*) exec sleep 300 ;;}
+    puts $channel "esac"
+    close $channel
+    file attributes $path -permissions 0755
+    array set env [list PATH [file join $work bin]:$env(PATH) SIGNOFF_HEADER /h/header.sp \
+        SIGNOFF_NETLIST /n/netlist.sp SIGNOFF_DIR $run_directory SIGNOFF_CORNER tt_1p20V_27C SIGNOFF_PROCESS tt]
+}
+
+# ends what a test left going, by the ids in the run folder
+proc clean_up {} {
+    global work run_directory env saved_env
+    foreach pidfile [glob -nocomplain -directory $run_directory *.pid] {
+        set process [string trim [read_text $pidfile "process id"]]
+        if {[string is integer -strict $process] && $process > 1 && [alive $process]} {
+            catch {exec kill $process}
+        }
+    }
+    array unset env
+    array set env $saved_env
+    file delete -force $work
+}
+
+# a zombie counts as ended
+proc alive {process} {
+    if {[catch {open /proc/$process/stat r} channel]} {
+        return 0
+    }
+    set stat [read $channel]
+    close $channel
+    return [expr {[lindex [regsub {^.*\) } $stat {}] 0] ne "Z"}]
+}
+
+# which of the processes still run after up to 5 s
+proc still_running {processes} {
+    for {set wait 0} {$wait < 50} {incr wait} {
+        set running [lmap process $processes {alive $process}]
+        if {1 ni $running} {
+            break
+        }
+        after 100
+    }
+    return $running
+}
+
+proc ngspice_id {name} {
+    global run_directory
+    string trim [read_text [file join $run_directory $name.pid] "process id of $name"]
+}
+
+test stop-1 {a run still going is ended by its process ids} -setup {
+    fake_ngspice
+} -body {
+    set run [model::start slow [file join $cases model_bench.sp] $run_directory]
+    after 300
+    set before [alive [ngspice_id slow]]
+    list $before [model::stop] [still_running [list [ngspice_id slow] [lindex $run 4]]] $model::running
+} -cleanup {
+    clean_up
+} -result {1 slow {0 0} {}}
+
+test stop-2 {a finished run is not stopped again} -setup {
+    fake_ngspice
+} -body {
+    set run [model::start control [file join $cases model_bench.sp] $run_directory]
+    list [catch {model::finish $run} message] $message [model::stop]
+} -cleanup {
+    clean_up
+} -match glob -result {1 {ngspice failed on control with exit status 1 (see *control.log)} {}}
+
+test stop-3 {a failing block bench ends the transistor benches and prints no figure} -setup {
+    fake_ngspice
+} -body {
+    set errors [file join $work stderr.txt]
+    set code [catch {exec tclsh [file join $root scripts model.tcl] 2> $errors} output]
+    set stderr [read_text $errors "standard error"]
+    list $code [regexp -all -line {=} $output] [string match "*ngspice failed on control*" $stderr] \
+        [string match "*stopped the background runs access, energy*" $stderr] \
+        [still_running [list [ngspice_id access] [ngspice_id energy]]]
+} -cleanup {
+    clean_up
+} -result {1 0 1 1 {0 0}}
+
 cleanupTests
