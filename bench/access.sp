@@ -7,7 +7,7 @@ vouchram clock-to-q access on the last row
 .include array_preset.sp
 .include access_stim.sp
 
-* macro
+* macro under test
 vdd vdd 0 {vdd}
 xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
 
@@ -19,7 +19,7 @@ run
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* cycle 10 reads word 60 (q falls), cycle 11 reads word 63 (q rises)
+* Word 60 is read from the 11th rising edge (Q falls) and word 63 from the 12th (Q rises).
 let worst_rise = 0
 let worst_fall = 0
 let bit = 0

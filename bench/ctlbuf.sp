@@ -4,11 +4,11 @@ vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock, 4 ns period with a 1.6 ns high phase
+* clock through a kit inverter
 vclk clk_s 0 pulse({vdd} 0 1.95n 100p 100p 1.5n 4n)
 xclk clk clk_s vdrv 0 sg13g2_inv_8
 
-* reset, three accesses from cycle 3, then a deselected cycle
+* reset and three accesses
 vrst_n rst_n_s 0 pwl(0n 0 4.4n 0 4.5n {vdd})
 vcen cen_s 0 pwl(0n {vdd} 12.4n {vdd} 12.5n 0 24.4n 0 24.5n {vdd})
 vwen wen_s 0 pwl(0n {vdd} 12.4n {vdd} 12.5n 0 16.4n 0 16.5n {vdd})
@@ -43,7 +43,7 @@ xctrl clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra0 ra1 ra2 ra3 cs_i0 cs_i
 xctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2 wd_i3
 + pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd vdd vdd vdd vdd vdd vdd 0 ctlbuf
 
-* line loads as estimated in ctlbuf, one kit gate on the timed lines
+* estimated line loads
 xcpre pre_n 0 cparasitic c=50f
 xcwlen wlen 0 cparasitic c=19f
 xccs0 cs0 0 cparasitic c=42f
@@ -57,6 +57,7 @@ xcwd0 wd0 0 cparasitic c=10f
 xcwd1 wd1 0 cparasitic c=10f
 xcwd2 wd2 0 cparasitic c=10f
 xcwd3 wd3 0 cparasitic c=10f
+* kit gates on the timed lines
 xgpre pre_n_g pre_n vdrv 0 sg13g2_inv_1
 xgwlen wlen_g wlen vdrv 0 sg13g2_inv_1
 xgcs1 cs1_g cs1 vdrv 0 sg13g2_inv_1
@@ -79,7 +80,8 @@ xgra3 ra3_g ra3 vdrv 0 sg13g2_inv_1
 run
 let vhalf = v(vdd)[0]/2
 
-* read of cycle 5, rising edge near 22 ns, after a read that set every ra bit the other way
+* read at 22 ns
+* The read before has every ra bit the other way, to move all four address lines.
 meas tran pre_rise when v(pre_n)=$&vhalf rise=1 td=21.5n
 meas tran wlen_rise when v(wlen)=$&vhalf rise=1 td=21.5n
 meas tran ra0_move when v(ra0)=$&vhalf cross=1 td=21.5n
@@ -94,7 +96,7 @@ meas tran pre_fall when v(pre_n)=$&vhalf fall=1 td=23n
 meas tran clk_rise when v(clk)=$&vhalf rise=1 td=25n
 meas tran charge integ i(vdd) from=21.9n to=25.9n
 
-* strobes in reset, during the synchroniser cycles and in the deselected cycle 6
+* strobe levels
 meas tran reset_pre max v(pre_n) from=0.5n to=13.9n
 meas tran reset_wlen max v(wlen) from=0.5n to=13.9n
 meas tran reset_sae max v(sae) from=0.5n to=13.9n

@@ -7,11 +7,11 @@ vouchram standby current with the clock stopped
 .include array_preset.sp
 .include leakage_stim.sp
 
-* macro
+* macro under test
 vdd vdd 0 {vdd}
 xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
 
-* the clock stops low after the read of cycle 7, and every latch settles for 300 ns before the average
+* The clock stops low after the last read, and every latch settles for 300 ns before the 100 ns average.
 .tran 1n {tstop + 400n}
 
 .control

@@ -2,18 +2,18 @@ Control and word-line timing of the macro for the macro model
 
 .param period=4.4n high=2n
 
-* supplies, one a block so that each energy can be read
+* supplies by block
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 vctl vdd_ctl 0 {vdd}
 vrow vdd_row 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock through a kit inverter, rising at 2 ns and every period after
+* clock through a kit inverter
 vclk clk_s 0 pulse({vdd} 0 {2n - 0.05n} 100p 100p {high - 0.1n} {period})
 xclk clk clk_s vdrv 0 sg13g2_inv_8
 
-* reset released before the first edge, reads of word 63 and word 60 from the third edge
+* reads of words 63 and 60
 vrst_n rst_n_s 0 pwl(0 0 0.4n 0 0.5n {vdd})
 vcen cen_s 0 pwl(0 {vdd} 8.5n {vdd} 8.6n 0 17.3n 0 17.4n {vdd})
 vwen wen_s 0 {vdd}
@@ -43,7 +43,7 @@ xctlbuf pre_n_i wlen_i cs_i0 cs_i1 cs_i2 cs_i3 we_i sae_i oe_i wd_i0 wd_i1 wd_i2
 + pre_n wlen cs0 cs1 cs2 cs3 we sae oe wd0 wd1 wd2 wd3 vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl vdd_ctl 0 ctlbuf
 xrowdec ra0 ra1 ra2 ra3 cs0 cs1 cs2 cs3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 vdd_row 0 rowdec
 
-* line loads of the four bits as estimated in ctlbuf
+* estimated line loads
 xcpre pre_n 0 cparasitic c=50f
 xcwlen wlen 0 cparasitic c=19f
 xccs0 cs0 0 cparasitic c=42f
@@ -58,7 +58,7 @@ xcwd1 wd1 0 cparasitic c=10f
 xcwd2 wd2 0 cparasitic c=10f
 xcwd3 wd3 0 cparasitic c=10f
 
-* word lines, the timed one with its four cells
+* word-line loads
 xcwl0 wl0 0 cparasitic c=10f
 xcwl1 wl1 0 cparasitic c=10f
 xcwl2 wl2 0 cparasitic c=10f
@@ -123,6 +123,7 @@ xcwl60 wl60 0 cparasitic c=10f
 xcwl61 wl61 0 cparasitic c=10f
 xcwl62 wl62 0 cparasitic c=10f
 xcwl63 wl63 0 cparasitic c=10f
+* cells of the timed word line
 xcell0 vdd vdd wl60 vdd 0 bitcell
 xcell1 vdd vdd wl60 vdd 0 bitcell
 xcell2 vdd vdd wl60 vdd 0 bitcell
@@ -140,7 +141,7 @@ let finish = start + period
 let stop = finish + 0.1n
 tran 20p $&stop
 
-* read of word 60 from the fourth edge, after a read of word 63
+* Word 60 is read from the fourth rising edge, after a read of word 63.
 meas tran clk_rise when v(clk)=half rise=1 td=$&start
 meas tran clk_fall when v(clk)=half fall=1 td=$&start
 meas tran pre_off when v(pre_n)=half rise=1 td=$&start

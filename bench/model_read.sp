@@ -1,19 +1,18 @@
 Read stages of one bit for the macro model
 
-* develop: the least word-line-to-SAE time of the macro, at ss with a 1.6 ns high phase
+* The default develop is the least word-line-to-SAE time of the macro, at ss with a 1.6 ns high phase.
 .param cq=20f develop=0.85n width=1.1n
 .param period=4.4n
 .param ts={1.2n + develop}
 
-* supplies, one a block so that each energy can be read
+* supplies by block
 vdd vdd 0 {vdd}
 vcol vdd_col 0 {vdd}
 vread vdd_read 0 {vdd}
 vwrite vdd_write 0 {vdd}
 vss vss 0 0
 
-* read of a 1 on column 0, read of a 0 on column 1, then a write of 0 on column 0
-* sources inverted, each drives a kit inverter
+* two reads and a write
 vpre pre_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {ts+0.3n} 0 {ts+0.4n} {vdd}
 + {period+1n} {vdd} {period+1.1n} 0 {period+ts+0.3n} 0 {period+ts+0.4n} {vdd}
 + {2*period+1n} {vdd} {2*period+1.1n} 0 {2*period+ts+0.3n} 0 {2*period+ts+0.4n} {vdd})
@@ -29,7 +28,7 @@ vwe we_s 0 pwl(0 {vdd} {2*period+1.1n} {vdd} {2*period+1.2n} 0 {2*period+ts} 0 {
 vwd wd_s 0 {vdd}
 voe oe_s 0 0
 
-* drivers and line loads
+* kit inverters and line loads
 xdpre pre_n pre_s vdd vss sg13g2_inv_1
 xdcs0 cs0 cs0_s vdd vss sg13g2_inv_1
 xdcs1 cs1 cs1_s vdd vss sg13g2_inv_1
@@ -48,7 +47,7 @@ xcsae sae vss cparasitic c=15f
 xcwe we vss cparasitic c=15f
 xcoe oe vss cparasitic c=15f
 
-* two columns of 16 cells, each selected cell against 15 of the opposite value
+* two columns of 16 cells
 xcell0_0 bl0 blb0 wl0 vdd_col vss bitcell
 xcell0_1 bl0 blb0 vss vdd_col vss bitcell
 xcell0_2 bl0 blb0 vss vdd_col vss bitcell
@@ -97,15 +96,15 @@ xcblb3 blb3 vss cparasitic c=10f
 xcdl dl vss cparasitic c=5f
 xcdlb dlb vss cparasitic c=5f
 
-* write driver and read path on the data lines
+* write driver and read path
 xwrite wd we dl dlb vdd_write vss wdrv
 xread dl dlb sae oe q vdd_read vss readpath
 xcq q vss cparasitic c={cq}
 
-* data-line differential, a probe only
+* data-line differential probe
 bdiff diff 0 v=abs(v(dl) - v(dlb))
 
-* cells as above, the read path holding a 0
+* Each selected cell starts against 15 cells of the opposite value, and the read path holds a 0.
 .ic v(xcell0_0.q)={vdd} v(xcell0_0.qb)=0 v(xcell1_0.q)=0 v(xcell1_0.qb)={vdd}
 .ic v(xcell0_1.q)=0 v(xcell0_1.qb)={vdd} v(xcell1_1.q)={vdd} v(xcell1_1.qb)=0
 .ic v(xcell0_2.q)=0 v(xcell0_2.qb)={vdd} v(xcell1_2.q)={vdd} v(xcell1_2.qb)=0
@@ -141,7 +140,7 @@ let second = period + 0.5n
 let third = 2*period + 0.5n
 tran 5p $&stop
 
-* read of a 1: q rises
+* read of a 1
 meas tran wl_r when v(wl0)=half rise=1
 meas tran bl_r when v(diff)=margin rise=1 td=$&wl_r
 meas tran sae_r when v(sae)=half rise=1
@@ -153,7 +152,7 @@ meas tran c1a_r when v(xread.c1a)=half fall=1
 meas tran c1b_r when v(xread.c1b)=half fall=1
 meas tran q_r when v(q)=half rise=1
 
-* read of a 0: q falls
+* read of a 0
 meas tran wl_f when v(wl1)=half rise=1
 meas tran bl_f when v(diff)=margin rise=1 td=$&wl_f
 meas tran sae_f when v(sae)=half rise=2
@@ -165,7 +164,7 @@ meas tran c1a_f when v(xread.c1a)=half rise=1
 meas tran c1b_f when v(xread.c1b)=half rise=1
 meas tran q_f when v(q)=half fall=1
 
-* data-line differential when each sense starts
+* differential at each SAE rise
 meas tran diff_r find v(diff) at=$&sae_r
 meas tran diff_f find v(diff) at=$&sae_f
 
@@ -173,7 +172,7 @@ meas tran diff_f find v(diff) at=$&sae_f
 meas tran wl_w when v(wl0)=half rise=2
 meas tran cell_w when v(xcell0_0.q)=half fall=1
 
-* energy from each supply, a whole cycle from 0.5 ns before each precharge release
+* energy per supply and cycle
 meas tran col_1 integ i(vcol) from=$&first to=$&second
 meas tran col_2 integ i(vcol) from=$&second to=$&third
 meas tran read_1 integ i(vread) from=$&first to=$&second
@@ -181,7 +180,7 @@ meas tran read_2 integ i(vread) from=$&second to=$&third
 meas tran col_w integ i(vcol) from=$&third to=$&stop
 meas tran write_w integ i(vwrite) from=$&third to=$&stop
 
-* stage delays, the slower of the two sense amplifiers and of the two reads
+* stage delays
 let sa_r = max(at_r, bt_r) - sae_r
 let sa_f = max(af_f, bf_f) - sae_f
 let dice_r = max(n0_r - at_r, n2_r - bt_r)
@@ -200,7 +199,8 @@ let sae_q_ns = 1e9*max(q_r - sae_r, q_f - sae_f)
 let sense_diff_mv = 1e3*min(diff_r, diff_f)
 let develop_ns = 1e9*min(sae_r - wl_r, sae_f - wl_f)
 
-* energies in pJ; the q load takes cq*vdd^2 from the read path's supply when q rises
+* energies in pJ
+* Q rises in one of the two reads and takes cq vdd^2 from the read path's supply, and e_sense_pj leaves out half of that.
 let e_q_pj = 1e12*load*supply*supply
 let e_column_pj = -0.5e12*supply*(col_1 + col_2)
 let e_sense_pj = -0.5e12*supply*(read_1 + read_2) - 0.5*e_q_pj

@@ -5,7 +5,7 @@ Sense amplifier input offset by bisection
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* data lines, DL fixed and DLB stepped
+* data lines with DLB stepped
 vdla dl_a_s 0 {vdd - drop}
 vdlba dlb_a_s 0 {vdd - drop - da}
 vdlb dl_b_s 0 {vdd - drop}
@@ -24,7 +24,7 @@ vsae sae_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2.1n 0 2.2n {vdd})
 xdsae sae sae_s vdd vss sg13g2_inv_1
 xcsae sae vss cparasitic c=15f
 
-* sense amplifiers under test, loaded by the DICE ports
+* sense amplifiers into the DICE
 xsaa dl_a dlb_a sae at af vdd vss sa
 xsab dl_b dlb_b sae bt bf vdd vss sa
 xdice at af bt bf n0 n1 n2 n3 vdd vss dice

@@ -1,7 +1,7 @@
 Hardening penalty of the read path against a plain latch
 .param cq=20f
 
-* column and reference path, which the read path's own configuration does not list
+* These blocks are included here because the read path's own configuration does not list them.
 .include $ROOT/spice/bitcell.sp
 .include $ROOT/spice/precharge.sp
 .include $ROOT/spice/colmux.sp
@@ -12,7 +12,7 @@ Hardening penalty of the read path against a plain latch
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* control sources, inverted by their drivers
+* inverted control sources
 vpre pre_s 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 3.05n 0 3.15n {vdd} 5n {vdd} 5.1n 0 7.05n 0 7.15n {vdd} 9n {vdd} 9.1n 0)
 vcs0 cs0_s 0 pwl(0 {vdd} 1.15n {vdd} 1.25n 0 2.6n 0 2.7n {vdd})
 vcs1 cs1_s 0 pwl(0 {vdd} 5.15n {vdd} 5.25n 0 6.6n 0 6.7n {vdd})
@@ -35,7 +35,7 @@ xcwl1 wl1 vss cparasitic c=10f
 xcsae sae vss cparasitic c=15f
 xcoe oe vss cparasitic c=15f
 
-* column 0 reads a 1 and column 1 reads a 0, each against 15 cells of the opposite value
+* two columns of 16 cells
 xcell0_0 bl0 blb0 wl0 vdd vss bitcell
 xcell0_1 bl0 blb0 vss vdd vss bitcell
 xcell0_2 bl0 blb0 vss vdd vss bitcell
@@ -90,7 +90,7 @@ xref dl dlb sae oe qref vdd vss refpath
 xcq q vss cparasitic c={cq}
 xcqref qref vss cparasitic c={cq}
 
-* both paths start holding a 0
+* Each selected cell starts against 15 cells of the opposite value, and both paths hold a 0.
 .ic v(xcell0_0.q)={vdd} v(xcell0_0.qb)=0 v(xcell1_0.q)=0 v(xcell1_0.qb)={vdd}
 .ic v(xcell0_1.q)=0 v(xcell0_1.qb)={vdd} v(xcell1_1.q)={vdd} v(xcell1_1.qb)=0
 .ic v(xcell0_2.q)=0 v(xcell0_2.qb)={vdd} v(xcell1_2.q)={vdd} v(xcell1_2.qb)=0

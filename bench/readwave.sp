@@ -7,7 +7,7 @@ vouchram read waveforms of bit 0 on the access bench's last row
 .include array_preset.sp
 .include access_stim.sp
 
-* macro
+* macro under test
 vdd vdd 0 {vdd}
 xdut clk rst_n cen wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vddc 0 vouchram
 
@@ -19,12 +19,12 @@ run
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
-* cycle 11 reads word 60 (q0 falls), cycle 12 reads word 63 (q0 rises)
+* Word 60 is read from the 11th rising edge (Q0 falls) and word 63 from the 12th (Q0 rises).
 meas tran fall_s trig v(clk) val=$&half rise=11 targ v(q0) val=$&half fall=last
 meas tran rise_s trig v(clk) val=$&half rise=12 targ v(q0) val=$&half rise=last
 meas tran clk_sae_s trig v(clk) val=$&half fall=12 targ v(xdut.sae) val=$&half rise=last
 
-* the raw file is read by scripts/rawdata.tcl, which takes only ascii
+* scripts/rawdata.tcl reads only ASCII raw files.
 set filetype=ascii
 write readwave.raw v(clk) v(xdut.sae) v(xdut.xreadpath0.n0) v(xdut.xreadpath0.n2) v(xdut.xreadpath0.c1a) v(q0)
 

@@ -1,7 +1,7 @@
 row decoder through all 64 word lines
 
-* access k starts at 1 ns + 2 ns k, row k/4, group k mod 4
-* sources inverted, each drives a kit inverter
+* Access k starts at (1 + 2k) ns on word line k, which is row k/4 and group k mod 4.
+* inverted sources into kit inverters
 vra0 ra0_src 0 pulse({vdd} 0 8.95n 100p 100p 7.9n 16n)
 vra1 ra1_src 0 pulse({vdd} 0 16.95n 100p 100p 15.9n 32n)
 vra2 ra2_src 0 pulse({vdd} 0 32.95n 100p 100p 31.9n 64n)
@@ -24,7 +24,7 @@ xiwlen wlen wlen_src vdd 0 sg13g2_inv_1
 
 xdut ra0 ra1 ra2 ra3 cs0 cs1 cs2 cs3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 vdd 0 rowdec
 
-* array as the word-line load, bit lines held by the precharge
+* array and precharge as load
 .include ../spice/array.sp
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63 vdd 0 array
 xpre0 bl0 blb0 0 vdd precharge
@@ -130,7 +130,7 @@ let low = 0.1 * supply
 let high = 0.9 * supply
 let wlany = v(wl0)+v(wl1)+v(wl2)+v(wl3)+v(wl4)+v(wl5)+v(wl6)+v(wl7)+v(wl8)+v(wl9)+v(wl10)+v(wl11)+v(wl12)+v(wl13)+v(wl14)+v(wl15)+v(wl16)+v(wl17)+v(wl18)+v(wl19)+v(wl20)+v(wl21)+v(wl22)+v(wl23)+v(wl24)+v(wl25)+v(wl26)+v(wl27)+v(wl28)+v(wl29)+v(wl30)+v(wl31)+v(wl32)+v(wl33)+v(wl34)+v(wl35)+v(wl36)+v(wl37)+v(wl38)+v(wl39)+v(wl40)+v(wl41)+v(wl42)+v(wl43)+v(wl44)+v(wl45)+v(wl46)+v(wl47)+v(wl48)+v(wl49)+v(wl50)+v(wl51)+v(wl52)+v(wl53)+v(wl54)+v(wl55)+v(wl56)+v(wl57)+v(wl58)+v(wl59)+v(wl60)+v(wl61)+v(wl62)+v(wl63)
 
-* selected line high, all others low, in each access
+* one line high per access
 let errors = 0
 let rise = 0
 let fall = 0

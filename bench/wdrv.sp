@@ -1,7 +1,7 @@
 write driver through one column at the cell
 
-* inputs through kit inverters, sources inverted
-* write 0 at 2 ns, write 1 at 6 ns, wd toggles with we low and the precharge off at 10.7 ns
+* inverted sources into kit inverters
+* At 10.7 ns wd toggles with we low and the precharge off, and the droop of the floating data lines is measured.
 vwe we_src 0 pwl(0 {vdd} 2.1n {vdd} 2.2n 0 3.6n 0 3.7n {vdd} 6.1n {vdd} 6.2n 0 7.6n 0 7.7n {vdd})
 vwd wd_src 0 pwl(0 {vdd} 5.6n {vdd} 5.7n 0 9.6n 0 9.7n {vdd} 10.6n {vdd} 10.7n 0)
 vsel sel_src 0 pwl(0 {vdd} 2.1n {vdd} 2.2n 0 3.6n 0 3.7n {vdd} 6.1n {vdd} 6.2n 0 7.6n 0 7.7n {vdd})
@@ -13,7 +13,7 @@ xics cs0 sel_src vdd 0 sg13g2_inv_1
 xiwl wl sel_src vdd 0 sg13g2_inv_1
 xipre pre_n pre_src vdd 0 sg13g2_inv_1
 
-* selected column with its cell, three idle columns
+* selected cell among four columns
 xcell bl0 blb0 wl vdd 0 bitcell
 xpre0 bl0 blb0 pre_n vdd precharge
 xpre1 bl1 blb1 pre_n vdd precharge
