@@ -1,7 +1,7 @@
 # writes spice/rowdec.sp: tclsh scripts/gen_rowdec.tcl spice/rowdec.sp
 source [file join [file dirname [info script]] generate.tcl]
 
-# one MOS line; bulk on the rail of its type
+# one MOS device, its bulk on the rail of its type
 proc mos {name drain gate source type width {reason ""}} {
     set bulk [dict get {nmos vss pmos vdd} $type]
     set line "$name $drain $gate $source $bulk sg13_lv_$type w=${width}u l=0.13u"
@@ -17,7 +17,7 @@ proc first {index reason} {
 }
 
 proc gate_lines {} {
-    return [list "* word-line gate and driver, wl = pa and pb and cs" \
+    return [list "* word-line gate and driver" \
         ".subckt wlgate wl pa pb cs vdd vss" \
         [mos xn1 wlb pa s1 nmos 0.40 "three-high stack, narrow because sixteen of these gates load each predecoded line and column select"] \
         [mos xn2 s1 pb s2 nmos 0.40] \
@@ -30,7 +30,7 @@ proc gate_lines {} {
         ".ends"]
 }
 
-# true or complement address line of bit of code
+# the true address line where the bit of code is set, else the complement
 proc address {net code bit} {
     return [expr {$code >> $bit & 1 ? $net : "${net}b"}]
 }
