@@ -441,3 +441,9 @@ A closed lobe measured as zero
 ------------------------------
 
 The first snm.tcl printed read_snm_mv = 0.00 for a butterfly whose lower lobe has no height, because rounding left the two curves 1e-17 V apart along some lines of slope 1 and that counted as a lobe. A lobe must now exceed 1 uV, so such a curve gives no figure and the run fails.
+
+
+Model bench runs left going
+---------------------------
+
+When a block bench of the model bench failed, the command exited with an error but left the access and energy benches it had started in the background running, each an ngspice run of a few minutes whose result nothing read. The background runs went through a shell whose process id was not kept, and nothing ended them on an error. The bench now keeps the process ids of each shell and of its ngspice, ends both when any step fails, and prints its figures only after every step has passed. Test stop-3 in tests/model.test plants a failing control deck behind a stand-in ngspice and checks that both background runs end.
