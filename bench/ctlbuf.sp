@@ -52,7 +52,7 @@ xccs2 cs2 0 cparasitic c=42f
 xccs3 cs3 0 cparasitic c=42f
 xcwe we 0 cparasitic c=22f
 xcsae sae 0 cparasitic c=68f
-xcoe oe 0 cparasitic c=55f
+xcoe oe 0 cparasitic c=310f
 xcwd0 wd0 0 cparasitic c=10f
 xcwd1 wd1 0 cparasitic c=10f
 xcwd2 wd2 0 cparasitic c=10f
@@ -73,7 +73,7 @@ xgra1 ra1_g ra1 vdrv 0 sg13g2_inv_1
 xgra2 ra2_g ra2 vdrv 0 sg13g2_inv_1
 xgra3 ra3_g ra3 vdrv 0 sg13g2_inv_1
 
-.save v(vdd) i(vdd) v(clk) v(pre_n) v(wlen) v(we) v(sae) v(ra0) v(ra1) v(ra2) v(ra3)
+.save v(vdd) i(vdd) v(clk) v(pre_n) v(wlen) v(we) v(sae) v(oe) v(ra0) v(ra1) v(ra2) v(ra3)
 .tran 10p 28n
 
 .control
@@ -96,6 +96,14 @@ meas tran pre_fall when v(pre_n)=$&vhalf fall=1 td=23n
 meas tran clk_rise when v(clk)=$&vhalf rise=1 td=25n
 meas tran charge integ i(vdd) from=21.9n to=25.9n
 
+* oe in the first read, at 18 ns
+meas tran first_sae_rise when v(sae)=$&vhalf rise=1
+meas tran oe_rise when v(oe)=$&vhalf rise=1
+meas tran oe_edge_rise when v(clk)=$&vhalf rise=1 td=$&oe_rise
+let vlow = 0.2*vhalf
+let vhigh = 1.8*vhalf
+meas tran oe_rise_s trig v(oe) val=$&vlow rise=1 targ v(oe) val=$&vhigh rise=1
+
 * strobe levels
 meas tran reset_pre max v(pre_n) from=0.5n to=13.9n
 meas tran reset_wlen max v(wlen) from=0.5n to=13.9n
@@ -114,6 +122,9 @@ let sae_width = (sae_fall - sae_rise)*1e12
 let sae_end = (clk_rise - sae_fall)*1e12
 let clk_sae = (sae_rise - clk_fall)*1e12
 let read_energy = -charge*v(vdd)[0]*1e12
+let oe_after_sae = (oe_rise - first_sae_rise)*1e12
+let oe_to_rise = (oe_edge_rise - oe_rise)*1e12
+let oe_rise_time = oe_rise_s*1e12
 let idle = max(max(max(reset_pre, reset_wlen), max(reset_sae, idle_pre)), max(idle_wlen, read_we))
 echo "pre_wl_ps = $&pre_wl"
 echo "ra_wl_ps = $&ra_wl"
@@ -123,6 +134,9 @@ echo "sae_width_ps = $&sae_width"
 echo "sae_end_to_rise_ps = $&sae_end"
 echo "clk_sae_ps = $&clk_sae"
 echo "read_pj = $&read_energy"
+echo "oe_after_sae_ps = $&oe_after_sae"
+echo "oe_to_rise_ps = $&oe_to_rise"
+echo "oe_rise_ps = $&oe_rise_time"
 echo "idle_strobe_v = $&idle"
 echo "write_we_v = $&write_we"
 .endc

@@ -52,7 +52,7 @@ xccs2 cs2 0 cparasitic c=42f
 xccs3 cs3 0 cparasitic c=42f
 xcwe we 0 cparasitic c=22f
 xcsae sae 0 cparasitic c=68f
-xcoe oe 0 cparasitic c=55f
+xcoe oe 0 cparasitic c=310f
 xcwd0 wd0 0 cparasitic c=10f
 xcwd1 wd1 0 cparasitic c=10f
 xcwd2 wd2 0 cparasitic c=10f

@@ -33,9 +33,9 @@ xcwl1 wl1 vss cparasitic c=10f
 * control line drivers of ctlbuf that the column uses, with the other three bits as wire load
 * OE starts high, as after the first read, so the hold strikes before the first SAE pulse meet a driven Q.
 xpre pre_n_i pre_n vdd vss ctlbuf_pre
-xsae sae_i sae sae_end_n vdd vss ctlbuf_sae
+xsae sae_i sae sae_half_n vdd vss ctlbuf_sae
 xcs0 cs_i0 cs0 vdd vss ctlbuf_cs
-xoe vdd sae_end_n oe vdd vss ctlbuf_oe
+xoe vdd sae_half_n oe vdd vss ctlbuf_oe
 .ic v(oe)={vdd}
 xcpre pre_n vss cparasitic c=60f
 xccs0 cs0 vss cparasitic c=50f

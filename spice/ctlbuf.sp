@@ -2,12 +2,12 @@
 * one supply pin a driver group, all on vdd in the macro, so the energy bench can split the read energy
 xpre pre_n_i pre_n vdd_pre_n vss ctlbuf_pre
 xwlen wlen_i we_i wlen we vdd_wlen vdd_we vss ctlbuf_wlen
-xsae sae_i sae sae_end_n vdd_sae vss ctlbuf_sae
+xsae sae_i sae sae_half_n vdd_sae vss ctlbuf_sae
 xcs0 cs_i0 cs0 vdd_cs vss ctlbuf_cs
 xcs1 cs_i1 cs1 vdd_cs vss ctlbuf_cs
 xcs2 cs_i2 cs2 vdd_cs vss ctlbuf_cs
 xcs3 cs_i3 cs3 vdd_cs vss ctlbuf_cs
-xoe oe_i sae_end_n oe vdd_oe vss ctlbuf_oe
+xoe oe_i sae_half_n oe vdd_oe vss ctlbuf_oe
 xwd0 wd_i0 wd0 vdd_wd vss ctlbuf_wd
 xwd1 wd_i1 wd1 vdd_wd vss ctlbuf_wd
 xwd2 wd_i2 wd2 vdd_wd vss ctlbuf_wd
