@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work in three independent passes, each given only the specification and the plan: ordinary operation, limits and mode changes, and the budgets. Each pass worked concrete cases with figures read from the kit's models and the standard-cell Liberty. Nothing was simulated in the review. A second reading of the plan and the specification found three more cases, listed at the end of the table. Every case is covered by the bench or run named beside it. The last column gives what the whole signoff run in CI showed, with the read path extracted from its layout (see the README for the run), unless it names another run.
+Before design work the plan was checked in three passes, each working from the specification and the plan alone: ordinary operation, limits and mode changes, and the budgets. Each pass worked concrete cases with figures taken from the kit's models and the standard-cell Liberty, and nothing was simulated. The table is the record of those passes. Its last three cases came from a further pass over the plan and the specification. Every case is covered by the bench or run named beside it. The last column gives what the whole signoff run in CI showed, with the read path extracted from its layout (see the README for the run), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan was reviewed before design work in three independent passes, each given
 Review of the first cut
 -----------------------
 
-The first cut was run and read again before the read path was drawn. The cases below were found by running it, each was fixed at its cause, and the fix was run again.
+The first cut was run before the read path was drawn. The cases below were found in those runs, each was fixed at its cause, and the fix was run again.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The first cut was run and read again before the read path was drawn. The cases b
 Review of the changed read path
 -------------------------------
 
-Each change of topology was read by one reviewer, given the requirements, the plan and the changed part, before it was simulated.
+Each change of topology was checked against the requirements and the plan before it was simulated. The table records the cases raised in those checks and the bench that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ The model, the sequencer's benches and its flow add no block to the architecture
 Cases of the review of the drawn read path
 ------------------------------------------
 
-The built macro at commit 508b4bb was reviewed by running cases outside the project and by reading its netlists, layout script, benches and documents. Cases R1 to R4 are mended or recorded here. Cases R5 to R8 are open and belong to the next work on the macro.
+Cases R1 to R8 come from a review of commit 508b4bb made outside the project, which ran its own cases and read the netlists, layout script, benches and documents. The table gives the project's fix for each and the run that covers it. Cases R1 to R4 are mended or recorded here. Cases R5 to R8 are open and belong to the next work on the macro.
 
 .. list-table::
    :header-rows: 1

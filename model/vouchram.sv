@@ -156,9 +156,14 @@ module vouchram_model (
     always @(dice) stage1 <= #(T_C1_NS) dice;
     always @(stage1) stage2 <= #(T_C2_NS) stage1;
     always @(stage2 or released) if ($realtime >= q_release) shown = stage2;
-    always @(OE) oe_driver <= #(T_C2_NS) OE;
+    // ctlbuf raises the OE line halfway through the first SAE pulse after ctrl sets OE
+    logic       oe_line = 1'b0;
 
-    assign Q = OE === 1'b1 && oe_driver === 1'b1 ? shown : 4'bz;
+    always @(posedge sae_pulse) if (OE === 1'b1 && oe_line !== 1'b1) oe_line <= #(W_SAE_NS / 2) 1'b1;
+    always @(OE) if (OE !== 1'b1) oe_line <= 1'b0;
+    always @(oe_line) oe_driver <= #(T_C2_NS) oe_line;
+
+    assign Q = oe_line === 1'b1 && oe_driver === 1'b1 ? shown : 4'bz;
 
     // Strikes of one bench charge, one node class at a time. Each rule's
     // window follows this access's own events, and a late Q moves by the
