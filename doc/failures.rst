@@ -447,3 +447,27 @@ Model bench runs left going
 ---------------------------
 
 When a block bench of the model bench failed, the command exited with an error but left the access and energy benches it had started in the background running, each an ngspice run of a few minutes whose result nothing read. The background runs went through a shell whose process id was not kept, and nothing ended them on an error. The bench now keeps the process ids of each shell and of its ngspice, ends both when any step fails, and prints its figures only after every step has passed. Test stop-3 in tests/model.test plants a failing control deck behind a stand-in ngspice and checks that both background runs end.
+
+
+OE at the end of the SAE pulse came too late at ss
+--------------------------------------------------
+
+OE was first made to rise when the first SAE pulse after reset ended, so that both DICE ports had written the word before Q left high impedance. The readback at ss_1p08V_125C (signoff sim at b7ba471) then gave 8 errors: the first read's four bits were still at their preset level at the next rising edge, and each crossed VDD/2 in the following cycle as well. Two causes added up. The flow's final netlist starts the SAE level 0.76 ns after the falling edge at ss, so the pulse ended 2.1 ns into the 2.4 ns low phase. The OE driver had been sized for the 55 fF that its comment gave, while the OE gates of the four read paths are 142 um, 310 fF at tt (measured on the extracted read path), so OE took 1.2 ns from 10% to 90%. OE now rises once the pulse is halfway through, from a tap after the first long stage of the pulse-width chain, and the driver is 12 um and 6 um. In the ctlbuf bench OE then crosses VDD/2 277 ps (ff) to 721 ps (ss) after SAE rises, later than the latest DICE commit after SAE rises that the strike bench found at each corner in the CI run of 4766314 (pulse width less dice_commit_margin_ps, 474 ps at sf, 408 ps at tt), and 699 ps (ss) or more before the next rising edge, with a 10% to 90% rise of 357 ps at ss.
+
+
+The OE tap lengthened the SAE pulse
+-----------------------------------
+
+The first OE gate took the pulse chain's own nodes. On the output of the second long stage it lengthened the SAE pulse by about 130 ps at tt, which moved the strike bench's DICE commit margin from 267 ps to 400 ps. A minimum inverter on the sharp third stage, and later on the first long stage for the halfway tap, still lengthened the pulse by 45 ps at ss. The first long stage is now 0.82 um long in place of 0.90 um, which gives back the pulse widths of before within 2 ps at ss, ff and tt (ctlbuf bench, 1,112 ps at ss).
+
+
+Subcircuits inside one block file
+---------------------------------
+
+ctlbuf was first split into one subcircuit for each line driver, all in spice/ctlbuf.sp, so that the strike bench could use only the four drivers it needs. The macro benches found them, but the strike bench stopped with "unknown subckt: ctlbuf_pre", because signoff includes a block's file only for a cell that a deck instantiates by its listed name. Each driver is now a block of its own file, listed in [library] cells, and ctlbuf instantiates them.
+
+
+Port buffers of the flow's netlist
+----------------------------------
+
+The flow's final netlist buffers every port with sg13g2_buf_1 and adds a two-level clock tree, so at ss the SAE level starts 0.38 ns later after the falling edge than with the Yosys netlist (ctlbuf bench, 982 ps against 599 ps). Turning off the port buffers (DONT_BUFFER_PORTS) was tried in a scratch run of flow/seq_flow.sh. It left a hold slack of -11 ps at the fast corner on WLEN and WE, two clock-gate outputs that the flow's hold repair does not buffer, so the flow keeps its port buffers and the later SAE stands, with the effects given in doc/design_review.rst under case R7.

@@ -248,3 +248,38 @@ The CI run of commit 57b0fb2, in a fresh clone beside the shared folder with an 
      - 10 s to 16 s each
 
 The readback runs start first and still set the length of the run, and every other row ends before the last of them. On a machine with two cores the same CPU total would take at least 99 minutes, inside CI's 120 minutes. A second CI run, of commit 4766314 (the same circuits, a mended settle figure in the strike bench), started from the session's shell with its environment, took 1,805 s (30.1 minutes) and 207.4 core-minutes, with readback runs of 1,292 s to 1,428 s. The CPU total therefore sits at its limit and passes it by 4% on a slower run; it stands in signoff/pending as ci-time.
+
+Trimming the CPU total
+----------------------
+
+The readback and the strike bench take most of a CI run, so each was timed with ngspice run by hand on copies of the decks and netlists of the CI run of 4766314, one thread a run unless said otherwise, beside three to five other runs on the machine.
+
+.. list-table:: Scratch runs against the CPU total
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Effect
+     - Taken
+   * - the strike bench's column without the ctlbuf drivers it leaves unloaded (WLEN, WE, CS1 to CS3, WD0 to WD3), 44 of its 287 devices
+     - strike at tt, 100 fC, whole bench
+     - 416 s against 480 s, every printed figure the same to six digits
+     - yes, the bench now instantiates the PRE_N, SAE, CS0 and OE drivers only
+   * - largest step 200 ps in the strike bench, in place of 100 ps
+     - strike at tt, 100 fC, whole bench
+     - 448 s against 416 s, and the hold disturbance of Q moved from 133 mV to 113 mV
+     - no
+   * - reltol 2e-3, or a largest step of 1 ns, in the readback
+     - first 100 ns of the readback at tt, eight threads
+     - 9% and 7% fewer transient iterations
+     - no, since the benches keep ngspice's default tolerances
+   * - abstol 1e-10, vntol 1e-5 or rshunt 1e12 in the readback
+     - first 100 ns of the readback at tt
+     - at most 2% fewer transient iterations
+     - no
+   * - inputs changing at the falling edge, 2.4 ns before the rising edge
+     - first 100 ns of the readback at tt
+     - 10% fewer time points and 11% less time
+     - no, since the benches apply the datasheet's 2.0 ns setup
+
+The flow's final netlist of ctrl has 876 transistors against the Yosys netlist's 726, about 4% more devices in every macro bench. The cell bench adds 100 runs of about 2 core-seconds each. `make build` now runs the OpenROAD flow up to its final netlist, about 1 core-minute.

@@ -16,6 +16,7 @@ namespace eval results {
         strike_sweep {one bit, read path extracted}
         model_read   {one bit, read path extracted}
         offset       schematic
+        cell         {schematic bit cell}
         spacing      {drawn layout}
         model        {model against the transistors}
         seq_bench    {logic simulation}
