@@ -3,7 +3,7 @@ vddc vddc 0 {vdd}
 vbench vbench 0 {vdd}
 
 * input drivers, so every macro pin sees a real edge
-* clk drives 19 flip-flop and clock-gate pins, about 60 fF, so it takes a clock-tree sized inverter
+* clock edge as sharp as a clock-tree driver gives
 xdrvclk clk clk_src vbench 0 sg13g2_inv_8
 xdrvrst rst_n rst_n_src vbench 0 sg13g2_inv_1
 xdrvcen cen cen_src vbench 0 sg13g2_inv_1

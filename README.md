@@ -22,7 +22,7 @@ Each bit senses its data lines with two latch-type sense amplifiers. Their outpu
 
 | Port | Direction | Function |
 |---|---|---|
-| CLK | input | clock; an access starts at the rising edge. High time 1.6 ns to 2.0 ns, low time at least 2.4 ns, at any period. The pin loads about 60 fF (19 flip-flop and clock-gate inputs). |
+| CLK | input | clock; an access starts at the rising edge. High time 1.6 ns to 2.0 ns, low time at least 2.4 ns, at any period. The pin loads about 6 fF (the inputs of the sequencer's two clock-tree buffers). |
 | RST_N | input | reset, active low, asserted asynchronously and released synchronously; the first access may start at the third rising edge after release |
 | CEN | input | chip enable, active low, sampled at the rising edge |
 | WEN | input | write enable, active low, sampled at the rising edge |
@@ -59,13 +59,13 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 | Target | Run | Record |
 |---|---|---|
 | `make crossings` | the block benches at the corners past the locked ones | doc/crossings.rst |
-| `make mismatch` | penalty and strike with fixed-seed mismatch | doc/crossings.rst |
+| `make mismatch` | penalty and strike with fixed-seed mismatch, the strike at tt, ss and sf | doc/crossings.rst |
 | `make model-corners` | the model bench at all five corners, sf and fs included; writes model/params/ | doc/model.rst |
 | `make march CORNER=...` | March C- over the 64 words on ctrl and the model at one corner's parameters | doc/model.rst |
 | `make strike-sweep` | strike time swept through a read on the model at tt and ss, with the transistor strike bench's delay | doc/strike_sweep_model.rst |
 | `make strike-sweep-transistor` | strike time swept through both reads of the transistor strike bench at tt and ss | doc/strike_sweep.rst |
+| `make cell-mismatch` | the cell bench nominal and with 100 fixed-seed samples at the corners of its rows | doc/cell.rst |
 | `make plots` | read waveforms at tt and ss, penalty and access time at the five corners | doc/*.png |
-| `make wiring` | the extracted wiring capacitance of each net of the drawn read path, largest first | printed |
 | `make wiring` | wiring capacitance of each net of the extracted read path, largest first, with the total | printed only |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row not yet met and every part not yet built, with its reason.
@@ -74,13 +74,13 @@ Runs outside CI, recorded in doc/, each taking `JOBS=N` for the cores it may use
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file; vouchram.sp and array.sp are written by their generators in scripts/ |
+| spice/ | one block a file; vouchram.sp, array.sp and rowdec.sp are written by their generators in scripts/ |
 | rtl/ | the sequencer, ctrl.sv |
 | model/ | the real-number model of the macro, vouchram.sv, and its parameters at the five corners in params/, written by `make model-corners` |
-| flow/ | the Yosys script that maps ctrl to sg13g2_stdcell for the transistor benches, and the OpenROAD flow of ctrl (seq_flow.sh with its configuration, constraints and report reader) |
+| flow/ | the Yosys script that maps ctrl to sg13g2_stdcell for the logic benches, and the OpenROAD flow of ctrl (seq_flow.sh with its configuration, constraints and report reader), whose final netlist every transistor bench simulates |
 | layout/ | the Magic Tcl script that draws the read path at written coordinates, the spacing check and the layout picture |
 | bench/ | ngspice decks, access patterns (.pat), the stimulus and expectation files generated from them, the SystemVerilog benches around the model, and the configurations of the runs outside CI (crossings.toml, mismatch.toml) |
-| scripts/ | the stimulus generator, the readback measurement, the strike-log summary, the model bench, the raw-file reader, the netlister and the generators, each tested with tcltest in tests/ |
+| scripts/ | the stimulus generator, the readback measurement, the read noise-margin measurement, the results-table generator, the strike-log summary, the model bench, the raw-file reader, the netlister and the generators, each tested with tcltest in tests/ |
 | signoff/ | the two configurations (vouchram.toml for the macro, readpath.toml for the drawn read path), the copies of the locked limits and the pending list |
 | doc/ | the datasheet, the results table written by `make results`, design review table, failure notes, model record, crossings and mismatch, strike sweeps, run-time record, plots (gnuplot scripts in doc/plots/) and the layout picture |
 | tests/ | tcltest files, tests/cases/, and the planted faults in tests/faults/ |
