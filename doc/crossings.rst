@@ -156,3 +156,8 @@ Strike at 100 fC: no sample had an upset, in 296 strikes a sample. The other fig
      - 119.5 to 199.2
 
 A first run of the strike mismatch, ten samples at tt and ten at ss on the read path of commit ef0ac65 with the 0.6 um port inverters, also gave no upset.
+
+Strike mismatch at sf
+---------------------
+
+``make mismatch`` now also runs the strike bench with 10 fixed-seed samples at sf_1p08V_m40C, the corner where the DICE commits least ahead of the SAE fall. It was run once for that corner alone (``signoff sim -j 3 bench/mismatch.toml strike --samples 10 --corner sf_1p08V_m40C --at qstrike=1e-13``) at commit 68f755d, with the compact read path extracted, the flow's final netlist of ctrl and the trapezoidal rule. The nominal run and eight samples gave no upset in 328 strikes each. In samples 3 and 9 one or two strike runs stopped with "timestep too small" at the CLK node, so signoff voided those two samples and gave the row no figure; they were not run again with another method. Over the eight samples that ran, strike_delay_ps spread from 68.9 to 232.4, hold_strike_delay_ps from 31.4 to 37.1, q_margin_due_mv from 534.3 to 534.8 and dice_commit_margin_ps from 230.4 to 294.0. The tt and ss samples were not run again on this read path.
