@@ -246,9 +246,9 @@ The model, the sequencer's benches and its flow add no block to the architecture
    * - 29
      - In the cycle of the first read after reset, Q is driven for about 0.7 ns with the DICE's power-up content, because ctrl raises OE at the falling edge of that read, with SAE, and not at the next rising edge as the architecture has it.
      - minor
-     - None yet. Q is right at the rising edge after the read, where it is sampled. Moving OE would move the first valid Q of the readback and needs a readback run at every corner.
-     - seq_bench (Q checked at the rising edge after each read, high impedance until the first read)
-     - open; seq_bench met, the early window seen in the model at tt
+     - Mended under case R5: ctlbuf raises OE halfway through the first SAE pulse, and the model does the same.
+     - readback (more than one crossing in a cycle is an error) and seq_bench
+     - see case R5
    * - 30
      - The stock flow's global-route step rewrote CLK with an even duty cycle, so SAE and OE paths from the falling edge were timed 400 ps late after it.
      - serious for the slack rows
@@ -271,7 +271,7 @@ The model, the sequencer's benches and its flow add no block to the architecture
 Cases of the review of the drawn read path
 ------------------------------------------
 
-Cases R1 to R8 come from a review of commit 508b4bb made outside the project, which ran its own cases and read the netlists, layout script, benches and documents. The table gives the project's fix for each and the run that covers it. Cases R1 to R4 are mended or recorded here. Cases R5 to R8 are open and belong to the next work on the macro.
+Cases R1 to R8 come from a review of commit 508b4bb made outside the project, which ran its own cases and read the netlists, layout script, benches and documents. The table gives the project's fix for each and the run that covers it. Every case is mended or recorded here.
 
 .. list-table::
    :header-rows: 1
@@ -310,24 +310,24 @@ Cases R1 to R8 come from a review of commit 508b4bb made outside the project, wh
    * - R5
      - In the first read after reset, Q crosses VDD/2 several times near mid-rail before it settles, and at ff, 1.08 V, 125 C the fixture leaves C1a and C1b opposite to the DICE preset (case 29).
      - minor
-     - Not mended yet. OE must rise only after both ports have written the word, and benches must preset C1 and its keepers with the DICE.
-     - readback counting more than one crossing in a read as an error (not built yet)
-     - open
+     - ctlbuf raises OE only once oe_i is high and the first SAE pulse is halfway through, from a tap after the first long stage of the pulse-width chain, and its feedback holds OE until reset. The OE driver is sized for the 310 fF of the four read paths' OE gates. The fixture presets C1a, C1b and their keepers with the DICE, and presets Q at the power-up word's level, opposite to the first read's word, as a bus keeper would hold it. OE at the end of the pulse was tried first and was too late at ss (doc/failures.rst).
+     - readback, which counts more than one crossing of VDD/2 by a bit between two rising edges as an error (q_crossing_errors) and checks that Q stays at its preset level until the first read; the ctlbuf bench prints when OE rises against SAE and the next edge
+     - readback rows in doc/results.rst. Before the fix to the OE timing, 8 errors at ss (signoff sim at b7ba471); after it, no error and no extra crossing at tt and ss (signoff sim at 68f755d). The readback measurement run on the access pattern, from a scratch configuration at 68f755d, gave no error and one crossing in the first read at all five corners. OE crosses VDD/2 277 ps (ff) to 721 ps (ss) after SAE rises (ctlbuf bench, signoff sim at 68f755d)
    * - R6
      - No bench measures the bit cell's read or write margin, with or without mismatch.
      - serious for a memory
-     - A cell bench with the project's own rows read_snm, write_margin and read_disturb, each on 25 fixed-seed samples (doc/cell.rst).
-     - cell
-     - met on the schematic cell: read margin 135.3 mV and write margin 151.8 mV as mean less three sigma of 25 samples, at fs and sf (signoff sim at 869c375)
+     - bench/cell.sp measures the read noise margin from the butterfly of the two half-cells (spice/bitcell.sp is now two instances of bitcell_half), the write margin by a DC sweep of one bit line from the stored state, and a 2.0 ns read disturb at fs with floating bit lines. Rows of the project's own with 25 fixed-seed samples each, judged on the mean less three sigma, because the four rows then cost about 3.4 core-minutes of CI; `make cell-mismatch` runs 100 samples.
+     - cell (read_snm at fs and ff, write_margin at sf and ss, read_disturb at fs) and tests/snm.test
+     - rows read_snm, write_margin and read_disturb in doc/results.rst; 100 samples in doc/cell.rst
    * - R7
      - The transistor benches simulate the Yosys netlist of ctrl, not the flow's final netlist with its clock tree.
      - minor
-     - Not mended yet.
-     - access and readback with the flow's netlist (not built yet)
-     - open
+     - `make build` runs the OpenROAD flow up to its final netlist, and scripts/netlist.tcl writes it as kit cells, with the clock tree's dummy loads left open as the kit's Verilog allows. Every transistor bench simulates it. At ss it starts SAE 0.44 ns later after the falling edge (0.628 ns to 1.070 ns) and puts the access time 0.44 ns later (3.251 ns to 3.690 ns), both from the access bench run by signoff sim on the trees of 4766314 and b7ba471. The readback at ss then gives a data-line differential at SAE of 91 mV in place of 121 mV, SAE rise to PRE_N fall of 230 ps in place of 344 ps, and the SAE pulse ends 309 ps before the next rising edge in the ctlbuf bench, under the architecture's 0.4 ns (signoff/pending). Turning the flow's port buffers off was tried and left a hold violation (doc/failures.rst).
+     - access and readback, and every other transistor bench, on the flow's netlist
+     - access_time and readback rows in doc/results.rst
    * - R8
      - The README, the datasheet and the review table carry their own copies of the results.
      - minor
-     - Not mended yet: one generated results table from a named run.
-     - a make target with its generator (not built yet)
-     - open
+     - scripts/results.tcl writes doc/results.rst from signoff's report.json and values of a named run (`make results`), and the datasheet includes it. The README points to it. The result column of this table points to its rows, or names the run of any other figure.
+     - tests/results.test; make results
+     - doc/results.rst
