@@ -17,28 +17,8 @@ proc readcheck::read_wave {path} {
     foreach name $vectors {
         dict set wave $name {}
     }
-    set number 0
     set last -Inf
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count]} {
-            error "$path line $number: garbled line"
-        }
-        # wrdata writes vector names on its first line when wr_vecnames is set
-        if {$number == 1 && ![string is double -strict [lindex $line 0]]} {
-            continue
-        }
-        if {$count != $width} {
-            error "$path line $number: $count columns, expected $width"
-        }
-        foreach field $line {
-            if {![string is double -strict $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
+    foreach {number line} [numeric_rows $path $text $width 1] {
         set time [lindex $line 0]
         if {$time < $last} {
             error "$path line $number: time runs backwards"

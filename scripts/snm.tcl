@@ -12,23 +12,7 @@ proc snm::read_curve {path} {
     set text [read_text $path "transfer curve"]
 
     set points {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[catch {llength $line} count]} {
-            error "$path line $number: garbled line"
-        }
-        if {$count != 2} {
-            error "$path line $number: $count columns, expected 2"
-        }
-        foreach field $line {
-            if {![string is double -strict $field]} {
-                error "$path line $number: '$field' is not a number"
-            }
-        }
+    foreach {number line} [numeric_rows $path $text 2] {
         lappend points [lindex $line 0] [lindex $line 1]
     }
     if {[llength $points] < 2 * $least_points} {
