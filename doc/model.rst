@@ -52,7 +52,7 @@ Model bench
 
 The command bench ``model`` (scripts/model.tcl) runs at its corner. It simulates the two block benches through the corner's header and netlist, writes vouchram_params.svh, runs the model in Icarus on the patterns of the access and energy benches (bench/model_tb.sv), simulates the transistor access bench, and prints model_access_ns, transistor_access_ns and access_error_pct. At typical, where the read energy is specified, it also simulates the energy bench and prints model_read_pj, transistor_read_pj and energy_error_pct. Elsewhere it prints the model's read energy alone, to keep CI within its time. Nothing is shared with the other benches of the run.
 
-``make model-corners`` runs the bench at the five corners and copies the parameter files to model/params/, where ``make march``, ``make seq-bench`` and ``make strike-sweep`` read them. The figures below come from that run (JOBS=2) on the tree of commit 9f4edbd, with the compact read path extracted from its layout and the rest schematic, and the trapezoidal rule.
+``make model-corners`` runs the bench at the five corners and copies the parameter files to model/params/, where ``make march``, ``make seq-bench`` and ``make strike-sweep`` read them. The figures below come from that run (JOBS=2) on the tree of commit 4b312c9, with the compact read path extracted from its layout, the flow's final netlist of ctrl, the rest schematic, and the trapezoidal rule.
 
 .. list-table:: Model against the transistors (make model-corners)
    :header-rows: 1
@@ -65,42 +65,42 @@ The command bench ``model`` (scripts/model.tcl) runs at its corner. It simulates
      - Transistor read energy (pJ)
      - Error
    * - tt_1p20V_27C
-     - 2.713
-     - 2.781
-     - 2.43%
-     - 2.17
-     - 2.32
-     - 6.34%
+     - 3.046
+     - 3.017
+     - 0.97%
+     - 2.18
+     - 2.30
+     - 5.30%
    * - ss_1p08V_125C
-     - 3.158
-     - 3.251
-     - 2.87%
-     - 1.71
+     - 3.681
+     - 3.670
+     - 0.29%
+     - 1.72
      - not simulated
      - 
    * - ff_1p32V_m40C
-     - 2.472
-     - 2.508
-     - 1.42%
-     - 2.65
+     - 2.701
+     - 2.690
+     - 0.39%
+     - 2.66
      - not simulated
      - 
    * - sf_1p08V_m40C
-     - 2.912
-     - 2.991
-     - 2.64%
-     - 1.75
+     - 3.252
+     - 3.316
+     - 1.91%
+     - 1.76
      - not simulated
      - 
    * - fs_1p32V_125C
-     - 2.641
-     - 2.669
-     - 1.06%
+     - 3.004
+     - 2.910
+     - 3.23%
      - 2.64
      - not simulated
      - 
 
-The model is early by 28 to 93 ps. Most of it is CLK to SAE, which the control bench gives as 0.380 ns at tt and 0.602 ns at ss with the estimated line loads, where the access bench, with the four read paths on the line, gives 0.419 ns and 0.668 ns (bench/readwave.sp at tt and ss, make plots). The model's read energy is 6 to 7% below the energy bench's. That difference was not broken down further.
+The model lies within 94 ps of the transistors: 11 to 94 ps late at tt, ss, ff and fs, and 64 ps early at sf. With the flow's final netlist the control bench gives CLK fall to SAE as 0.623 ns at tt and 0.979 ns at ss, with the estimated line loads. The model's read energy is 5.3% below the energy bench's at tt. That difference was not broken down further.
 
 .. list-table:: Parameters at the five corners (ns and pJ, model/params/)
    :header-rows: 1
@@ -112,83 +112,83 @@ The model is early by 28 to 93 ps. Most of it is CLK to SAE, which the control b
      - sf
      - fs
    * - T_PRE_OFF
-     - 0.278
-     - 0.455
-     - 0.180
-     - 0.363
-     - 0.243
+     - 0.476
+     - 0.766
+     - 0.319
+     - 0.612
+     - 0.424
    * - T_WL_ON
-     - 0.823
-     - 1.339
-     - 0.539
-     - 1.028
-     - 0.742
+     - 1.021
+     - 1.650
+     - 0.677
+     - 1.276
+     - 0.921
    * - T_WL_OFF
-     - 0.465
-     - 0.755
-     - 0.296
-     - 0.595
-     - 0.407
-   * - T_SAE_ON
-     - 0.380
-     - 0.602
-     - 0.254
-     - 0.484
-     - 0.337
-   * - W_SAE
-     - 0.662
-     - 1.097
-     - 0.439
-     - 0.699
-     - 0.716
-   * - T_PRE_ON
-     - 0.597
-     - 0.991
-     - 0.387
-     - 0.680
+     - 0.667
+     - 1.072
+     - 0.440
+     - 0.843
      - 0.596
+   * - T_SAE_ON
+     - 0.623
+     - 0.979
+     - 0.424
+     - 0.779
+     - 0.562
+   * - W_SAE
+     - 0.674
+     - 1.119
+     - 0.447
+     - 0.715
+     - 0.727
+   * - T_PRE_ON
+     - 0.802
+     - 1.311
+     - 0.531
+     - 0.935
+     - 0.786
    * - T_BL
-     - 0.306
-     - 0.597
-     - 0.177
-     - 0.486
-     - 0.238
+     - 0.294
+     - 0.583
+     - 0.169
+     - 0.481
+     - 0.222
    * - T_WRITE
-     - 0.263
-     - 0.512
-     - 0.134
-     - 0.426
-     - 0.198
+     - 0.245
+     - 0.482
+     - 0.122
+     - 0.402
+     - 0.182
    * - T_SA
      - 0.123
-     - 0.223
-     - 0.077
-     - 0.160
-     - 0.108
+     - 0.209
+     - 0.079
+     - 0.161
+     - 0.107
    * - T_DICE
-     - 0.059
-     - 0.097
-     - 0.038
-     - 0.074
-     - 0.051
+     - 0.056
+     - 0.091
+     - 0.036
+     - 0.071
+     - 0.049
    * - T_C1
-     - 0.083
-     - 0.132
-     - 0.055
-     - 0.094
-     - 0.080
+     - 0.075
+     - 0.117
+     - 0.050
+     - 0.085
+     - 0.073
    * - T_C2
-     - 0.101
-     - 0.166
-     - 0.063
-     - 0.131
-     - 0.095
+     - 0.086
+     - 0.141
+     - 0.053
+     - 0.116
+     - 0.079
    * - E_CTL
-     - 0.439
-     - 0.370
-     - 0.509
-     - 0.374
-     - 0.507
+     - 0.445
+     - 0.378
+     - 0.516
+     - 0.379
+     - 0.512
    * - E_ROW
      - 0.099
      - 0.083
@@ -196,23 +196,23 @@ The model is early by 28 to 93 ps. Most of it is CLK to SAE, which the control b
      - 0.083
      - 0.118
    * - E_COLUMN
-     - 0.112
-     - 0.073
-     - 0.137
-     - 0.081
-     - 0.136
+     - 0.117
+     - 0.083
+     - 0.144
+     - 0.089
+     - 0.144
    * - E_SENSE
-     - 0.309
-     - 0.247
-     - 0.390
-     - 0.248
-     - 0.384
+     - 0.264
+     - 0.208
+     - 0.327
+     - 0.213
+     - 0.325
    * - E_WRITE
-     - 0.109
      - 0.097
-     - 0.128
-     - 0.094
-     - 0.131
+     - 0.078
+     - 0.120
+     - 0.078
+     - 0.122
    * - E_Q
      - 0.029
      - 0.023
