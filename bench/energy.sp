@@ -7,7 +7,7 @@ vouchram read energy from vdd
 .include array_preset.sp
 .include energy_stim.sp
 
-* macro with one supply a part, so the read energy can be split
+* macro with split supplies
 vpre_n vdd_pre_n 0 {vdd}
 vwlen vdd_wlen 0 {vdd}
 vwe vdd_we 0 {vdd}
@@ -33,7 +33,8 @@ save vdd_pre_n i(vpre_n) i(vwlen) i(vwe) i(vsae) i(vcs) i(voe) i(vwd) i(vrowdec)
 run
 meas tran supply find v(vdd_pre_n) at=1n
 
-* one whole cycle from each rising edge: cycles 9, 11 and 13 raise every q, cycles 10 and 12 lower it
+* one cycle from each rising edge
+* Cycles 9, 11 and 13 raise every Q, and cycles 10 and 12 lower it.
 let worst = 0
 let worst_rising = 0
 let worst_start = 0
@@ -57,7 +58,8 @@ foreach cycle 9 10 11 12 13
 end
 let read_rising_pj = worst_rising
 
-* the worst read split by part, bit-line precharge with the array; read_pj is the sum of the parts
+* worst read by part
+* The bit-line precharge counts with the array, and read_pj is the sum of the parts.
 let stop = worst_start + 4n
 let read_pj = 0
 foreach part $parts

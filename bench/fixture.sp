@@ -1,9 +1,8 @@
-* sequencer and input driver supplies
+* supplies
 vddc vddc 0 {vdd}
 vbench vbench 0 {vdd}
 
-* input drivers, so every macro pin sees a real edge
-* clock edge as sharp as a clock-tree driver gives
+* input drivers
 xdrvclk clk clk_src vbench 0 sg13g2_inv_8
 xdrvrst rst_n rst_n_src vbench 0 sg13g2_inv_1
 xdrvcen cen cen_src vbench 0 sg13g2_inv_1
@@ -25,7 +24,8 @@ xload1 q1 0 cparasitic c={cq}
 xload2 q2 0 cparasitic c={cq}
 xload3 q3 0 cparasitic c={cq}
 
-* power-up content: every dice holds 1, opposite to the first read of every pattern, with its c-element stage
+* power-up content
+* Every DICE and its C-element stage hold 1, opposite to the first read of every pattern.
 * Q starts at the same level, as a bus keeper would hold it, so the first read moves it once.
 .ic v(xdut.xreadpath0.n0)={vdd} v(xdut.xreadpath0.n1)=0 v(xdut.xreadpath0.n2)={vdd} v(xdut.xreadpath0.n3)=0
 .ic v(xdut.xreadpath0.c1a)=0 v(xdut.xreadpath0.c1ak)={vdd} v(xdut.xreadpath0.c1b)=0 v(xdut.xreadpath0.c1bk)={vdd}

@@ -28,7 +28,7 @@ while line < 64
 end
 run
 
-* every word line and every sense-amplifier output summed
+* summed word lines and outputs
 let wlany = 0 * v(clk)
 let line = 0
 while line < 64

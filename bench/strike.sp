@@ -5,7 +5,7 @@ Strike on the hardened read path
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock, 2.0 ns high in a 4.4 ns period, and the read gate it samples
+* clock and read gate
 * The third rising edge is where the DICE must hold the second read's word again.
 * CLK starts high for 0.2 ns, so the clock gate powers up transparent and takes its gate low.
 vclk clk_s 0 pwl(0 0 0.15n 0 0.25n {vdd} 0.95n {vdd} 1.05n 0 2.95n 0 3.05n {vdd} 5.35n {vdd} 5.45n 0 7.35n 0 7.45n {vdd} 9.75n {vdd} 9.85n 0)
@@ -13,12 +13,12 @@ vread read_s 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
 xdclk clk clk_s vdd vss sg13g2_inv_1
 xdread read read_s vdd vss sg13g2_inv_1
 
-* sense enable through the sequencer cells that ctrl maps it to
+* sense enable through sequencer cells
 xclkn clk_n clk vdd vss sg13g2_inv_1
 xsaegate sae_level clk_n read vdd vss sg13g2_lgcp_1
 xsaeand sae_i vdd sae_level vdd vss sg13g2_and2_1
 
-* precharge and word-line strobes one clock-gate delay after the edges, cell 0 read first
+* precharge and word-line strobes
 vpre pre_s 0 pwl(0 {vdd} 1.1n {vdd} 1.2n 0 3.1n 0 3.2n {vdd} 5.5n {vdd} 5.6n 0 7.5n 0 7.6n {vdd})
 vcs cs_s 0 pwl(0 {vdd} 1.1n {vdd} 1.2n 0 3.1n 0 3.2n {vdd} 5.5n {vdd} 5.6n 0 7.5n 0 7.6n {vdd})
 vwl0 wl0_s 0 pwl(0 {vdd} 1.2n {vdd} 1.3n 0 3.15n 0 3.25n {vdd})
@@ -30,7 +30,7 @@ xdwl1 wl1 wl1_s vdd vss sg13g2_inv_4
 xcwl0 wl0 vss cparasitic c=10f
 xcwl1 wl1 vss cparasitic c=10f
 
-* control line drivers of ctlbuf that the column uses, with the other three bits as wire load
+* line drivers and loads
 * OE starts high, as after the first read, so the hold strikes before the first SAE pulse meet a driven Q.
 xpre pre_n_i pre_n vdd vss ctlbuf_pre
 xsae sae_i sae sae_half_n vdd vss ctlbuf_sae
@@ -42,7 +42,7 @@ xccs0 cs0 vss cparasitic c=50f
 xcsae sae vss cparasitic c=60f
 xcoe oe vss cparasitic c=40f
 
-* one column: cell 0 holds a 1 and is read first, cell 1 holds a 0, the others hold 0
+* one column
 xcell0 bl blb wl0 vdd vss bitcell
 xcell1 bl blb wl1 vdd vss bitcell
 xcell2 bl blb vss vdd vss bitcell
@@ -73,7 +73,8 @@ xcdlb dlb vss cparasitic c=5f
 xread dl dlb sae oe q vdd vss readpath
 xcq q vss cparasitic c={cq}
 
-* strike sources, idle until altered, one instance for each name in the list of the .control block
+* strike sources
+* Each name in the list of the .control block has one source instance, idle until altered.
 * Inner nodes take the names of the extracted read path (x1/n becomes x1_n), which every row simulates.
 * The sweep's only names one node, through these codes, and the instance it picks carries acmag 1.
 .subckt strike node pick=0
@@ -119,7 +120,7 @@ xs_xsaa_xb xread.xsaa_xb strike pick={only==xsaa_xb}
 xs_xsab_x xread.xsab_x strike pick={only==xsab_x}
 xs_xsab_xb xread.xsab_xb strike pick={only==xsab_xb}
 
-* the read path starts holding a 0
+* initial state
 .ic v(xcell0.q)={vdd} v(xcell0.qb)=0
 .ic v(xcell1.q)=0 v(xcell1.qb)={vdd}
 .ic v(xcell2.q)=0 v(xcell2.qb)={vdd}
@@ -148,7 +149,7 @@ xs_xsab_xb xread.xsab_xb strike pick={only==xsab_xb}
 .csparam latchstep={latchstep}
 
 .control
-* struck nodes under headings that choose their strike times
+* struck nodes by heading
 set struck = ( edge n0 n1 n2 n3 xdice_atb xdice_btb c1a c1ak c1b c1bk oeba oebb oebq xc1a_pe xc1a_pa xc1a_ne xc1a_na xc1b_pe xc1b_pa xc1b_ne xc1b_na xc2_pe xc2_pa xc2_ne xc2_na xkq_pe xkq_pa xkq_ne xkq_na output_a at af output_b bt bf latch_a xsaa_x xsaa_xb latch_b xsab_x xsab_xb )
 set headings = ( edge output_a output_b latch_a latch_b )
 
@@ -169,11 +170,12 @@ end
 * Steps may grow to 100 ps between edges, which saves a third of the run time.
 * ngspice's error control still sets the step through every edge and strike.
 
-* reference read without a strike
+* reference run
 tran 20p 10.2n 0 100p
 set reference = $curplot
 
-* read 1 raises q, read 2 lowers it, each due at the access-time limit after its rising edge
+* due times
+* Read 1 raises Q and read 2 lowers it, each due at the access-time limit after its rising edge.
 meas tran edge1 when v(clk)=half rise=1
 meas tran edge2 when v(clk)=half rise=2
 meas tran edge3 when v(clk)=half rise=3
@@ -187,7 +189,7 @@ let width = saedown1 - sae1
 let hold0 = 0.5n
 let hold1 = due1 + 0.1n
 
-* q at 20, 50 and 80 percent of its swing
+* q edge points
 meas tran q20a when v(q)=low rise=1
 meas tran q50a when v(q)=half rise=1
 meas tran q80a when v(q)=high rise=1
@@ -195,13 +197,13 @@ meas tran q80b when v(q)=high fall=1
 meas tran q50b when v(q)=half fall=1
 meas tran q20b when v(q)=low fall=1
 
-* sense-amplifier outputs at 90 percent in each read
+* resolved outputs
 meas tran a90a when v(xread.at)=high rise=1
 meas tran b90a when v(xread.bt)=high rise=1
 meas tran a90b when v(xread.af)=high rise=1
 meas tran b90b when v(xread.bf)=high rise=1
 
-* strike times in each read: hold, then q at 20, 50 and 80 percent, or a resolved output in 50 ps steps
+* strike times
 compose edge_a values $&hold0 $&q20a $&q50a $&q80a
 compose edge_b values $&hold1 $&q80b $&q50b $&q20b
 let steps = vector(7)*50p
@@ -244,7 +246,8 @@ let latch_a_b[settling] = saedown2 - 300p
 let latch_b_a[settling] = saedown1 - 300p
 let latch_b_b[settling] = saedown2 - 300p
 
-* the sweep of strike time, when only names one node: every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across q
+* strike-time sweep
+* With only naming one node, the strikes come every 50 ps from 250 ps before each SAE rise to 1.25 ns after it, and every 10 ps across Q.
 if only > 0
   let coarse = 30
   let sweep_a = vector(coarse + 11)*0
@@ -276,7 +279,8 @@ let in_b = (cross gt due1)*(cross le due2)
 let ref_a = vecmax(cross*change*in_a)
 let ref_b = vecmax(cross*change*in_b)
 
-* the unstruck DICE has taken each word by these times, and no node is judged from SAE until then
+* reference commit times
+* No node is judged between an SAE rise and the time the unstruck DICE has taken its word.
 let off_a = (v(xread.n0) lt half) | (v(xread.n2) lt half) | (v(xread.n1) gt half) | (v(xread.n3) gt half)
 let off_b = (v(xread.n0) gt half) | (v(xread.n2) gt half) | (v(xread.n1) lt half) | (v(xread.n3) lt half)
 let taken1 = vecmax(time*off_a*(time gt sae1)*(time lt sae2))
@@ -330,7 +334,7 @@ foreach node $struck
     let cases = length(times_a)*pick
   end
 
-  * a name without its strike instance would strike nothing, so it stops the figures
+  * A name without its strike instance would strike nothing, so it stops the figures.
   if pick < 0
     echo "error: xread.$node has no strike instance xs_$node"
     let unreached = unreached + 1
@@ -387,7 +391,7 @@ foreach node $struck
     set next0 = $&next0
     set next1 = $&next1
 
-    * each strike is judged until the next strike or the next word written, whichever comes first
+    * Each strike is judged until the next strike or the next word written, whichever comes first.
     let end0 = td1
     if sae1 > td0
       if sae1 < end0
@@ -410,7 +414,7 @@ foreach node $struck
     tran 20p 10.2n 0 100p
     set run = $curplot
 
-    * wrong crossings, q at its due times, and a stale word
+    * upsets
     let above = v(q) gt half
     let points = length(above)
     let change = abs(above[1,points-1] - above[0,points-2])
@@ -454,7 +458,7 @@ foreach node $struck
       let dip = qmax_hold
     end
 
-    * dice commit, the later of n1 and n3 past half after each SAE rise
+    * dice commit
     let gone1 = (v(xread.n1) lt half)*(time gt $sae1)
     let gone3 = (v(xread.n3) lt half)*(time gt $sae1)
     let back1 = (v(xread.n1) gt half)*(time gt $sae2)
@@ -473,8 +477,7 @@ foreach node $struck
       let commit = commit2
     end
 
-    * dice settle after each strike, the first time point after the last one with any node off the word
-    * it must hold, from the next rising edge after the strike
+    * dice settle from the next rising edge
     let off_a = (v(xread.n0) lt half) | (v(xread.n2) lt half) | (v(xread.n1) gt half) | (v(xread.n3) gt half)
     let off_b = (v(xread.n0) gt half) | (v(xread.n2) gt half) | (v(xread.n1) lt half) | (v(xread.n3) lt half)
     let word1 = (time gt $sae1)*(time le $sae2)
@@ -503,7 +506,7 @@ foreach node $struck
     let open = off[length(off) - 1]
     let settle_ps = settle*1e12
 
-    * a strike on a name outside the circuit drives a bare node far past any junction
+    * A strike on a name outside the circuit drives a bare node far past any junction.
     meas tran peak max v(xread.$node) from=0 to=$due2
     meas tran trough min v(xread.$node) from=0 to=$due2
     let outside = (peak gt 4*supply) | (trough lt -3*supply)
