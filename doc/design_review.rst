@@ -306,7 +306,7 @@ Cases R1 to R8 come from a review of commit 508b4bb made outside the project, wh
      - serious
      - The macro's benches integrate with the trapezoidal rule, which takes about a fifth fewer time points than gear at the same tolerances (doc/runtime.rst). .ci/run prints its CPU total.
      - .ci/run's last line and doc/runtime.rst
-     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, 30.1 minutes and 207.4 core-minutes in that of 4766314, so the CPU total sits at its limit (signoff/pending)
+     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, 30.1 minutes and 207.4 core-minutes in that of 4766314, and 35.4 minutes and 246.7 core-minutes in that of 4b312c9, after the flow's netlist of ctrl made each readback run about 40% longer (case R7); over both limits, in signoff/pending as ci-time
    * - R5
      - In the first read after reset, Q crosses VDD/2 several times near mid-rail before it settles, and at ff, 1.08 V, 125 C the fixture leaves C1a and C1b opposite to the DICE preset (case 29).
      - minor
@@ -324,7 +324,7 @@ Cases R1 to R8 come from a review of commit 508b4bb made outside the project, wh
      - minor
      - `make build` runs the OpenROAD flow up to its final netlist, and scripts/netlist.tcl writes it as kit cells, with the clock tree's dummy loads left open as the kit's Verilog allows. Every transistor bench simulates it. At ss it starts SAE 0.44 ns later after the falling edge (0.628 ns to 1.070 ns) and puts the access time 0.44 ns later (3.251 ns to 3.690 ns), both from the access bench run by signoff sim on the trees of 4766314 and b7ba471. The readback at ss then gives a data-line differential at SAE of 91 mV in place of 121 mV, SAE rise to PRE_N fall of 230 ps in place of 344 ps, and the SAE pulse ends 309 ps before the next rising edge in the ctlbuf bench, under the architecture's 0.4 ns (signoff/pending). Turning the flow's port buffers off was tried and left a hold violation (doc/failures.rst).
      - access and readback, and every other transistor bench, on the flow's netlist
-     - access_time and readback rows in doc/results.rst
+     - access_time (3.670 ns at ss) and readback rows in doc/results.rst; the readback runs took about 40% longer (doc/runtime.rst)
    * - R8
      - The README, the datasheet and the review table carry their own copies of the results.
      - minor

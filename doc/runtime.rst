@@ -283,3 +283,26 @@ The readback and the strike bench take most of a CI run, so each was timed with 
      - no, since the benches apply the datasheet's 2.0 ns setup
 
 The flow's final netlist of ctrl has 876 transistors against the Yosys netlist's 726, about 4% more devices in every macro bench. The cell bench adds 100 runs of about 2 core-seconds each. `make build` now runs the OpenROAD flow up to its final netlist, about 1 core-minute.
+
+Run with the flow's netlist of ctrl
+-----------------------------------
+
+The CI run of commit 4b312c9, in a fresh clone beside the shared folder with an empty HOME, on eight cores with nothing else running, took 14 s for signoff/readpath.toml and 2,044 s for signoff/vouchram.toml (spec check 1,986 s, planted faults 58 s), 2,126 s (35.4 minutes) in all, and ``.ci/run`` gave its CPU total as 246.7 core-minutes. Both are over the 35 minutes and 200 core-minutes allowed, and stand in signoff/pending as ci-time.
+
+.. list-table:: Times in the CI run of 4b312c9
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - readback, five corners at once
+     - 1,618 s (ss) to 1,984 s (fs) each
+   * - strike, ten runs (two charges, five corners)
+     - 3,834 s in all, about 383 s each
+   * - model, tt, ss and ff, each with its own background runs
+     - 677 s in all
+   * - cell, 100 runs
+     - a few seconds each
+   * - planted faults
+     - 58 s
+
+The readback runs took 1,241 s to 1,428 s in the CI runs of 57b0fb2 and 4766314, so the flow's final netlist of ctrl costs the readback about 40%, far more than its 4% more devices. The first 40 ns of the readback at tt, run by hand from the run's own deck with each netlist of ctrl, one thread a run and two at a time, took 3,117 transient iterations, 91 of 652 time points rejected, and 138 s with the flow's netlist, against 2,231 iterations, 35 rejected points and 109 s with the Yosys netlist. The flow's netlist takes only 13% more time points, so most of the cost is in more Newton iterations a point. Removing the clock tree's dummy loads, shorting the input buffers or the output buffers, replacing the tie cell by VDD or the hold-fix delay cell by a buffer, each in a scratch copy, left the iterations between 3,047 and 3,118. The cause was not found. The strike bench, which has no sequencer netlist, took 383 s a run on average, against 383 s to 435 s in the CI run of 57b0fb2 before its unused drivers were removed, so the 13% saved in the scratch run was not seen beside the longer readback runs.

@@ -165,6 +165,29 @@ proc results::read_values {path} {
         lassign $fields row where value unit netlist
         dict lappend values $row [dict create where $where value $value unit $unit netlist $netlist]
     }
+
+    # A 3sigma statistic comes as two values of one place, the mean less and
+    # the mean plus three sigma, which the table names apart.
+    dict for {row list} $values {
+        set named {}
+        foreach entry $list {
+            set where [dict get $entry where]
+            set twins {}
+            foreach other $list {
+                if {[dict get $other where] eq $where} {
+                    lappend twins [dict get $other value]
+                }
+            }
+            if {[llength $twins] == 2 && [string match "*3sigma*" $where]} {
+                set end [expr {[dict get $entry value] == min([lindex $twins 0], [lindex $twins 1]) ? "mean less" : "mean plus"}]
+                dict set entry where [string map [list 3sigma "$end three sigma"] $where]
+            } elseif {[llength $twins] > 1} {
+                error "'$path' gives row $row [llength $twins] values at $where"
+            }
+            lappend named $entry
+        }
+        dict set values $row $named
+    }
     return $values
 }
 

@@ -28,6 +28,32 @@ proc make_run {case name report values config {limits ""}} {
     return [file join $folder report.json]
 }
 
+# the two ends of a 3sigma statistic, in both orders
+foreach {number first second} {1 135.5 211.0 2 211.0 135.5} {
+    test sigma-ends-$number "mean less and mean plus three sigma named apart, case $number" -body {
+        set path [file join $cases sigma_$number.csv]
+        set channel [open $path w]
+        puts $channel "row,where,value,unit,netlist"
+        puts $channel "read_snm,\"fs_1p32V_125C, 3sigma of 25 samples\",$first,mV,schematic"
+        puts $channel "read_snm,\"fs_1p32V_125C, 3sigma of 25 samples\",$second,mV,schematic"
+        close $channel
+        lmap entry [dict get [results::read_values $path] read_snm] {list [dict get $entry where] [dict get $entry value]}
+    } -result [expr {$first < $second
+        ? [list [list "fs_1p32V_125C, mean less three sigma of 25 samples" $first] [list "fs_1p32V_125C, mean plus three sigma of 25 samples" $second]]
+        : [list [list "fs_1p32V_125C, mean plus three sigma of 25 samples" $first] [list "fs_1p32V_125C, mean less three sigma of 25 samples" $second]]}]
+}
+
+test sigma-three {three values at one place fail} -body {
+    set path [file join $cases sigma_three.csv]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist"
+    foreach value {1 2 3} {
+        puts $channel "read_snm,\"fs_1p32V_125C, 3sigma of 25 samples\",$value,mV,schematic"
+    }
+    close $channel
+    results::read_values $path
+} -returnCodes error -match glob -result "*gives row read_snm 3 values*"
+
 set vouchram [make_run base vouchram results_vouchram.json results_vouchram.csv results_vouchram.toml results_vouchram.limits.toml]
 set readpath [make_run base readpath results_readpath.json results_readpath.csv results_readpath.toml]
 

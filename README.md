@@ -37,13 +37,13 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 57b0fb2 beside the shared folder, with an empty HOME (8 cores, 1,643 s for signoff/vouchram.toml, 1,668 s or 27.8 minutes in all, 196.9 core-minutes of CPU). In every transistor bench of the macro the read path is the one extracted from its layout and the rest is schematic, with the sequencer simulated as its mapped kit cells and ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: the one item that failed, read_energy, stands in signoff/pending, and nothing else failed. After 57b0fb2, commit b158324 mended the strike bench's settle figure for a DICE that never leaves its word, and the rest changes documents, plots and signoff/pending. A second CI run, of commit 4766314, gave the same figures (the mended latch settle figure included) in 1,805 s (30.1 minutes) and 207.4 core-minutes, over the 200 allowed, so the CPU total stands in signoff/pending as ci-time.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 4b312c9 beside the shared folder, with an empty HOME, on 8 cores with nothing else running: 14 s for signoff/readpath.toml, 2,044 s for signoff/vouchram.toml, 2,126 s (35.4 minutes) in all and 246.7 core-minutes of CPU. Both totals are over the 35 minutes and 200 core-minutes allowed, and stand in signoff/pending as ci-time. In every transistor bench of the macro the read path is the one extracted from its layout, the sequencer is the OpenROAD flow's final netlist of kit cells, and the rest is schematic, with ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: 22 of its 23 spec items passed, the one that failed, read_energy, stands in signoff/pending, and all four planted faults were caught. The commits after 4b312c9 change the model record, comments of four bench decks, the results generator's naming of a 3sigma row's two ends and the documents.
 
-doc/results.rst holds the results table of the CI run of 4766314: every row of the specification at every corner with its limit, margin and source, the planted faults and the other checks of both configurations. `make results REPORTS="..." RUN="..."` writes it from signoff's reports of a run, and doc/datasheet.rst includes it.
+doc/results.rst holds the results table of that run: every row of the specification and of the project at every corner with its limit, margin and source, the planted faults and the other checks of both configurations. `make results REPORTS="..." RUN="..."` writes it from signoff's reports of a run, and doc/datasheet.rst includes it.
 
-The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. It strikes the four latch nodes of the two sense amplifiers at their output's 90% point, 75 ps and 150 ps after it and 300 ps before SAE falls. In the same run a strike delayed a read by at most 515 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). After a latch-node strike the DICE held its word again at least 0.92 ns before the next rising edge (ss, CI run of 4766314; the run of 57b0fb2 printed -5,449 ps there, a fault of that figure described in doc/failures.rst). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback's edge-order margins are at least 103 ps (WL fall to PRE_N fall at ff) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 121 mV (ss), under the architecture's 150 mV budget (listed in signoff/pending), and 15 times the sense amplifiers' offset sigma. All four planted faults were caught: narrow DICE ports (penalty 865 ps at ss), a redundant pair drawn close (1.11 um), SAE firing on writes (3,804 failures of the sequencer bench) and a long bit-cell access device (sense margin 75 mV at ss). The flow's final netlist passed the ctrl bench (555 checks) and the bench around the model (63,455 checks). The Tcl tests give 210 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
+The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run no strike upset a read at 100 fC or at 200 fC at any corner. A strike delayed a read by at most 514 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback read all five corners without error and with no bit crossing VDD/2 more than once in a cycle, the first read after reset included. Its edge-order margins are at least 76 ps (SAE rise to PRE_N fall at sf) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 91 mV (ss, all four bits), under the architecture's 150 mV budget (signoff/pending) and 11 times the sense amplifiers' offset sigma. The Tcl tests give 277 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
 
-Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch, of an earlier read path), doc/strike_sweep.rst, doc/strike_sweep_model.rst and doc/model.rst. The crossings and the mismatch runs have not been repeated on the compact read path.
+Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch, mostly of an earlier read path), doc/cell.rst, doc/strike_sweep.rst, doc/strike_sweep_model.rst and doc/model.rst. The crossings and the strike-time sweep of the transistor bench have not been repeated on the compact read path, and the strike mismatch only at sf.
 
 ## Building and testing
 
