@@ -310,6 +310,9 @@ proc parse_module {} {
                     take (
                     if {[at )]} {
                         take )
+                        if {[dict exists $pins [string toupper $pin]]} {
+                            fail "$where: pin $pin of $name is connected twice"
+                        }
                         dict set pins [string toupper $pin] ""
                         if {[at ,]} {take ,}
                         continue
