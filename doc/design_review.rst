@@ -300,7 +300,7 @@ Cases R1 to R8 come from a review of commit 508b4bb made outside the project, wh
      - serious
      - Marked out of reach in the locked limits with three attempts. A fourth attempt (compact layout, a smaller Q keeper and SAE inverter) and a part-by-part floor are in doc/failures.rst. Ending the word line before the clock, which would cut the data-line and bit-line swing, was not tried, because it moves ctlbuf's timing, the model and the edge order of the readback at every corner.
      - energy, printing its split by part from one supply a part, the parts adding up to read_pj
-     - 2.32 pJ at tt (signoff sim at 759decc), listed in signoff/pending
+     - 2.32 pJ at tt (signoff sim at 759decc), 2.30 pJ in the CI run of 4b312c9, listed in signoff/pending
    * - R4
      - CI took about 260 core-minutes and 38.9 minutes, and on a loaded machine the readback passed its own time limit.
      - serious

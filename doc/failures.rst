@@ -471,3 +471,9 @@ Port buffers of the flow's netlist
 ----------------------------------
 
 The flow's final netlist buffers every port with sg13g2_buf_1 and adds a two-level clock tree, so at ss the SAE level starts 0.38 ns later after the falling edge than with the Yosys netlist (ctlbuf bench, 982 ps against 599 ps). Turning off the port buffers (DONT_BUFFER_PORTS) was tried in a scratch run of flow/seq_flow.sh. It left a hold slack of -11 ps at the fast corner on WLEN and WE, two clock-gate outputs that the flow's hold repair does not buffer, so the flow keeps its port buffers and the later SAE stands, with the effects given in doc/design_review.rst under case R7.
+
+
+The flow's netlist slowed the readback
+--------------------------------------
+
+With the flow's final netlist of ctrl in every transistor bench, the CI run of 4b312c9 took 35.4 minutes and 246.7 core-minutes, over both limits, where the same design with the Yosys netlist had taken 27.8 to 30.1 minutes and 196.9 to 207.4 core-minutes. The five readback runs grew by about 40%. The flow's netlist has only 4% more devices and 13% more time points, but needs about 40% more Newton iterations (doc/runtime.rst). Scratch runs without the clock tree's dummy loads, the port buffers, the tie cell or the hold-fix delay cell did not bring the iterations down, so the cause is not found and the CPU total stands in signoff/pending.
