@@ -476,4 +476,4 @@ The flow's final netlist buffers every port with sg13g2_buf_1 and adds a two-lev
 The flow's netlist slowed the readback
 --------------------------------------
 
-With the flow's final netlist of ctrl in every transistor bench, the CI run of 4b312c9 took 35.4 minutes and 246.7 core-minutes, over both limits, where the same design with the Yosys netlist had taken 27.8 to 30.1 minutes and 196.9 to 207.4 core-minutes. The five readback runs grew by about 40%. The flow's netlist has only 4% more devices and 13% more time points, but needs about 40% more Newton iterations (doc/runtime.rst). Scratch runs without the clock tree's dummy loads, the port buffers, the tie cell or the hold-fix delay cell did not bring the iterations down, so the cause is not found and the CPU total stands in signoff/pending.
+With the flow's final netlist of ctrl in every transistor bench, the CI run of 4b312c9 took 35.4 minutes and 246.7 core-minutes, over both limits, where the same design with the Yosys netlist had taken 27.8 to 30.1 minutes and 196.9 to 207.4 core-minutes. The five readback runs grew by about 40%. The flow's netlist has only 4% more devices and 13% more time points, but needs about 40% more Newton iterations (doc/runtime.rst). Scratch runs without the clock tree's dummy loads, the port buffers, the tie cell or the hold-fix delay cell did not bring the iterations down. A scratch run with the seven clock-tree buffers shorted took 2,443 iterations against 3,117, so most of the cost lies in the clock tree's edges. No fix was made, and the CPU total stands in signoff/pending.
