@@ -169,15 +169,14 @@ proc results::read_values {path} {
     # A 3sigma statistic comes as two values of one place, the mean less and
     # the mean plus three sigma, which the table names apart.
     dict for {row list} $values {
+        set at {}
+        foreach entry $list {
+            dict lappend at [dict get $entry where] [dict get $entry value]
+        }
         set named {}
         foreach entry $list {
             set where [dict get $entry where]
-            set twins {}
-            foreach other $list {
-                if {[dict get $other where] eq $where} {
-                    lappend twins [dict get $other value]
-                }
-            }
+            set twins [dict get $at $where]
             if {[llength $twins] == 2 && [string match "*3sigma*" $where]} {
                 set end [expr {[dict get $entry value] == min([lindex $twins 0], [lindex $twins 1]) ? "mean less" : "mean plus"}]
                 dict set entry where [string map [list 3sigma "$end three sigma"] $where]
