@@ -306,7 +306,7 @@ Cases R1 to R8 come from a review of commit 508b4bb made outside the project, wh
      - serious
      - The macro's benches integrate with the trapezoidal rule, which takes about a fifth fewer time points than gear at the same tolerances (doc/runtime.rst). .ci/run prints its CPU total.
      - .ci/run's last line and doc/runtime.rst
-     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, 30.1 minutes and 207.4 core-minutes in that of 4766314, and 35.4 minutes and 246.7 core-minutes in that of 4b312c9, after the flow's netlist of ctrl made each readback run about 40% longer (case R7); over both limits, in signoff/pending as ci-time
+     - 27.8 minutes and 196.9 core-minutes in the CI run of 57b0fb2, 30.1 minutes and 207.4 core-minutes in that of 4766314, 35.4 minutes and 246.7 core-minutes in that of 4b312c9 and 33.3 minutes and 234.0 core-minutes in that of 18f8cf6, after the flow's netlist of ctrl made each readback run about 40% longer (case R7); over the CPU limit, in signoff/pending as ci-time
    * - R5
      - In the first read after reset, Q crosses VDD/2 several times near mid-rail before it settles, and at ff, 1.08 V, 125 C the fixture leaves C1a and C1b opposite to the DICE preset (case 29).
      - minor

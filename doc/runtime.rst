@@ -306,3 +306,5 @@ The CI run of commit 4b312c9, in a fresh clone beside the shared folder with an 
      - 58 s
 
 The readback runs took 1,241 s to 1,428 s in the CI runs of 57b0fb2 and 4766314, so the flow's final netlist of ctrl costs the readback about 40%, far more than its 4% more devices. The first 40 ns of the readback at tt, run by hand from the run's own deck with each netlist of ctrl, one thread a run and two at a time, took 3,117 transient iterations, 91 of 652 time points rejected, and 138 s with the flow's netlist, against 2,231 iterations, 35 rejected points and 109 s with the Yosys netlist. The flow's netlist takes only 13% more time points, so most of the cost is in more Newton iterations a point. Removing the clock tree's dummy loads, shorting the input buffers or the output buffers, replacing the tie cell by VDD or the hold-fix delay cell by a buffer, each in a scratch copy, left the iterations between 3,047 and 3,118. Shorting the seven buffers of the clock tree brought them down to 2,443 (51 rejected points, 118 s), so most of the extra cost comes from the clock tree's edges. No change to the flow's clock tree was tried. The strike bench, which has no sequencer netlist, took 383 s a run on average, against 383 s to 435 s in the CI run of 57b0fb2 before its unused drivers were removed, so the 13% saved in the scratch run was not seen beside the longer readback runs.
+
+A second CI run, of commit 18f8cf6 (the same circuits and benches, with comment lines and scripts changed), took 20 s for signoff/readpath.toml and 1,927 s for signoff/vouchram.toml, 1,997 s (33.3 minutes) in all, and 234.0 core-minutes, with readback runs of 1,565 s (ss) to 1,867 s (fs) and the same figures. The time is within its limit and the CPU total is not.

@@ -37,11 +37,11 @@ Sensing starts at the falling edge of CLK, so the clock-to-Q time grows with the
 
 ## Results
 
-The figures below come from the CI run of `.ci/run` in a fresh clone of commit 4b312c9 beside the shared folder, with an empty HOME, on 8 cores with nothing else running: 14 s for signoff/readpath.toml, 2,044 s for signoff/vouchram.toml, 2,126 s (35.4 minutes) in all and 246.7 core-minutes of CPU. Both totals are over the 35 minutes and 200 core-minutes allowed, and stand in signoff/pending as ci-time. In every transistor bench of the macro the read path is the one extracted from its layout, the sequencer is the OpenROAD flow's final netlist of kit cells, and the rest is schematic, with ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: 22 of its 23 spec items passed, the one that failed, read_energy, stands in signoff/pending, and all four planted faults were caught. The commits after 4b312c9 change the model record, comments of four bench decks, the results generator's naming of a 3sigma row's two ends and the documents.
+The figures below come from the CI run of `.ci/run` in a fresh clone of commit 18f8cf6 beside the shared folder, with an empty HOME, on 8 cores with nothing else running: 20 s for signoff/readpath.toml, 1,927 s for signoff/vouchram.toml, 1,997 s (33.3 minutes) in all and 234.0 core-minutes of CPU. The time is within the 35 minutes allowed and the CPU total is over the 200 core-minutes, so it stands in signoff/pending as ci-time. An earlier CI run of 4b312c9, with the same circuits and benches, gave the same figures in 35.4 minutes and 246.7 core-minutes. In every transistor bench of the macro the read path is the one extracted from its layout, the sequencer is the OpenROAD flow's final netlist of kit cells, and the rest is schematic, with ngspice integrating with the trapezoidal rule. signoff/readpath.toml ended SIGNOFF PASS and signoff/vouchram.toml SIGNOFF OPEN: 22 of its 23 spec items passed, the one that failed, read_energy, stands in signoff/pending, and all four planted faults were caught. The commits after 18f8cf6 change only documents.
 
-doc/results.rst holds the results table of that run: every row of the specification and of the project at every corner with its limit, margin and source, the planted faults and the other checks of both configurations. `make results REPORTS="..." RUN="..."` writes it from signoff's reports of a run, and doc/datasheet.rst includes it.
+doc/results.rst holds the results table of the run of 18f8cf6: every row of the specification and of the project at every corner with its limit, margin and source, the planted faults and the other checks of both configurations. `make results REPORTS="..." RUN="..."` writes it from signoff's reports of a run, and doc/datasheet.rst includes it.
 
-The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run no strike upset a read at 100 fC or at 200 fC at any corner. A strike delayed a read by at most 514 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback read all five corners without error and with no bit crossing VDD/2 more than once in a cycle, the first read after reset included. Its edge-order margins are at least 76 ps (SAE rise to PRE_N fall at sf) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 91 mV (ss, all four bits), under the architecture's 150 mV budget (signoff/pending) and 11 times the sense amplifiers' offset sigma. The Tcl tests give 277 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
+The strike bench judges the specification's upset: a wrong crossing of VDD/2 by Q, Q wrong when the read is due (4.0 ns after its rising edge), or a stale word in the DICE. In the same run no strike upset a read at 100 fC or at 200 fC at any corner. A strike delayed a read by at most 514 ps (ss), a hold strike delayed the next read by at most 42 ps (ss), and the least Q margin at the due time was 505 mV (ss). A hold strike on a DICE node can leave that node off its word at the next rising edge, up to 1.44 ns past it at ss (dice_settle_ps), while Q stays right. The readback read all five corners without error and with no bit crossing VDD/2 more than once in a cycle, the first read after reset included. Its edge-order margins are at least 76 ps (SAE rise to PRE_N fall at sf) against 50 ps. The data-line differential at SAE for a read after a read of opposite data is at least 91 mV (ss, all four bits), under the architecture's 150 mV budget (signoff/pending) and 11 times the sense amplifiers' offset sigma. The Tcl tests give 280 passed and 0 failed, and the Icarus bench of ctrl gives 555 checks passed on the RTL and 555 on the mapped netlist.
 
 Runs outside CI are recorded in doc/crossings.rst (crossings and mismatch, mostly of an earlier read path), doc/cell.rst, doc/strike_sweep.rst, doc/strike_sweep_model.rst and doc/model.rst. The crossings and the strike-time sweep of the transistor bench have not been repeated on the compact read path, and the strike mismatch only at sf.
 
